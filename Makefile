@@ -1,0 +1,27 @@
+KIT = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+SEQUENCER = build/sequencer
+
+.PHONY: all sequencer test density clean
+
+all: sequencer
+
+sequencer: $(SEQUENCER)/reslume_sequencer.spice
+
+# abc hangs in a long TMPDIR, so Yosys runs with /tmp
+$(SEQUENCER)/reslume_sequencer.json: rtl/reslume_sequencer.sv scripts/sequencer_synth.tcl
+	mkdir -p $(SEQUENCER)
+	TMPDIR=/tmp yosys -q -l $(SEQUENCER)/yosys.log -c scripts/sequencer_synth.tcl
+
+$(SEQUENCER)/reslume_sequencer.spice: $(SEQUENCER)/reslume_sequencer.json scripts/sequencer_spice.py
+	python3 scripts/sequencer_spice.py $< $(KIT)/spice/sg13g2_stdcell.spice $@
+
+# measurement scripts
+test:
+	python3 -m pytest -q -p no:cacheprovider tests
+
+# the main job: ones density of the whole circuit at tt, +0.5 of full scale
+density: sequencer
+	signoff sim signoff/reslume.toml density --corner tt --at input_fs=0.5 --samples 0
+
+clean:
+	rm -rf $(SEQUENCER)

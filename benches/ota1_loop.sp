@@ -1,0 +1,166 @@
+OTA1 loop gain in its integrating phase (phi2), differential and common mode
+
+* supplies and references
+vvdd vdd 0 {vdd}
+vvrp vrefp_source 0 0.8
+rvrp vrefp_source vrefp 50
+xcvrp vrefp 0 cap_cmim w=100u l=133.3u
+vvrn vrefn_source 0 0.3
+rvrn vrefn_source vrefn 50
+xcvrn vrefn 0 cap_cmim w=100u l=133.3u
+
+* bias current, standing for the bias block
+iib ib 0 2u
+
+* static phase lines: phi2 high, phi1 low, reset off, enabled
+vphi1 phi1_source 0 0
+rphi1 phi1_source phi1 200
+vphi1b phi1b_source 0 {vdd}
+rphi1b phi1b_source phi1b 200
+vphi2 phi2_source 0 {vdd}
+rphi2 phi2_source phi2 200
+vphi2b phi2b_source 0 0
+rphi2b phi2b_source phi2b 200
+vrst rst_source 0 0
+rrst rst_source rst 200
+vrstb rstb_source 0 {vdd}
+rrstb rstb_source rstb 200
+ven en_source 0 {vdd}
+ren en_source en 200
+
+xdut inp inn outp outn ib vrefp vrefn phi1 phi1b phi2 phi2b rst rstb en vdd 0 reslume_ota
+
+* loop break at the OTA inputs, Middlebrook voltage and current injection
+vtp inn jp dc 0 ac 0
+vmp jp vgp dc 0 ac 0
+itp 0 jp dc 0 ac 0
+vtn inp jn dc 0 ac 0
+vmn jn vgn dc 0 ac 0
+itn 0 jn dc 0 ac 0
+
+* Cs1 in phi2: top plate to the virtual ground, bottom plate on a reference
+xcs1p bp tp cap_cmim w=8.11u l=162.2u
+xcs1n bn tn cap_cmim w=8.11u l=162.2u
+xsgp tp phi2 vgp 0 sg13_lv_nmos w=1u l=0.13u ng=1
+xsgn tn phi2 vgn 0 sg13_lv_nmos w=1u l=0.13u ng=1
+xdhp bp phi2b vrefp vdd sg13_lv_pmos w=2u l=0.13u ng=2
+xdln bn phi2 vrefn 0 sg13_lv_nmos w=1u l=0.13u ng=1
+
+* Ci1 feedback
+xci1p outp vgp cap_cmim w=8.11u l=324.4u
+xci1n outn vgn cap_cmim w=8.11u l=324.4u
+
+* input parasitics, estimated wire load
+cwgp vgp 0 100f
+cwgn vgn 0 100f
+
+* Cs2 of the second integrator sampling through its TG, top plate on VREFN
+xs2np outp phi2 b2p 0 sg13_lv_nmos w=2u l=0.3u ng=1
+xs2pp outp phi2b b2p vdd sg13_lv_pmos w=4u l=0.3u ng=2
+xs2nn outn phi2 b2n 0 sg13_lv_nmos w=2u l=0.3u ng=1
+xs2pn outn phi2b b2n vdd sg13_lv_pmos w=4u l=0.3u ng=2
+xcs2p b2p t2p cap_cmim w=8.11u l=32.44u
+xcs2n b2n t2n cap_cmim w=8.11u l=32.44u
+xs2tp t2p phi2 vrefn 0 sg13_lv_nmos w=1u l=0.13u ng=1
+xs2tn t2n phi2 vrefn 0 sg13_lv_nmos w=1u l=0.13u ng=1
+
+* output wiring and switch parasitics, estimated wire load
+cwop outp 0 100f
+cwon outn 0 100f
+
+* DC operating point through 1e12 H chokes, which are open above 1 Hz.
+* Chokes are used instead of 1 Tohm resistors because the gate tunnelling
+* current at each virtual ground (40 pA at tt, 160 pA at ff_hot) would move
+* it by volts.
+* The CMFB control node gets the DC that the switching sample capacitors
+* give it, nb plus the output CM error. The clamp at 50 mV keeps the DC
+* solver from pulling it below VSS through the reset switch.
+vvg vg_source 0 0.3
+lvgp vg_source vgp 1e12
+lvgn vg_source vgn 1e12
+bcm cm_source 0 v = max(0.05, v(xdut.nb) + 0.5*(v(outp)+v(outn)) - 0.55)
+lcm cm_source xdut.vctrl 1e12
+
+* common-mode test current into both outputs, and the capacitor that holds
+* nb for the open-loop output impedance (Blackman)
+icmp 0 outp dc 0 ac 0
+icmn 0 outn dc 0 ac 0
+cnb xdut.nb 0 1e-18
+
+* Start the operating point near the working one. The CMFB choke and the
+* reset switch also allow a latched solution with the outputs at VSS.
+.nodeset v(xdut.vctrl)=0.45 v(xdut.nb)=0.45 v(outp)=0.55 v(outn)=0.55
+.nodeset v(xdut.x1)=0.35 v(xdut.x2)=0.35 v(xdut.tail)=0.75
+
+.control
+op
+let vg_cm = 0.5*(v(vgp)+v(vgn))
+let out_cm = 0.5*(v(outp)+v(outn))
+let supply_ua = -i(vvdd)*1e6
+print vg_cm out_cm supply_ua
+set op_ok = 1
+if abs(vg_cm - 0.3) > 0.02
+  set op_ok = 0
+end
+if abs(out_cm - 0.55) > 0.03
+  set op_ok = 0
+end
+
+* differential, voltage injection (ac1)
+alter vtp acmag = 0.5
+alter vtn acmag = -0.5
+ac dec 20 1 1g
+let tv = -(v(vgp)-v(vgn))/(v(inn)-v(inp))
+let adm_db = db((v(outp)-v(outn))/(v(inp)-v(inn)))
+meas ac gain_1hz find adm_db at=1
+
+* differential, current injection (ac2)
+alter vtp acmag = 0
+alter vtn acmag = 0
+alter itp acmag = 0.5
+alter itn acmag = -0.5
+ac dec 20 1 1g
+let ti = (i(vmp)-i(vmn))/(-(i(vtp)-i(vtn)))
+let tdm = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+let tdm_db = db(tdm)
+let tdm_ph = 180/pi*ph(tdm)
+meas ac fc_dm when tdm_db=0 fall=last
+meas ac ph_dm find tdm_ph at=fc_dm
+
+* common mode, closed (ac3) and with nb held (ac4)
+alter itp acmag = 0
+alter itn acmag = 0
+alter icmp acmag = 1
+alter icmn acmag = 1
+ac dec 20 1 1g
+let zc = v(outp)
+alter cnb capacitance = 1
+ac dec 20 1 1g
+let tcm = v(outp)/ac3.zc - 1
+let tcm_db = db(tcm)
+let tcm_ph = 180/pi*ph(tcm)
+meas ac fc_cm when tcm_db=0 fall=last
+meas ac ph_cm find tcm_ph at=fc_cm
+
+let dc_gain_db = ac1.gain_1hz
+let phase_margin_deg = 180 + ac2.ph_dm
+if phase_margin_deg > 180
+  let phase_margin_deg = phase_margin_deg - 360
+end
+let cm_phase_margin_deg = 180 + ph_cm
+if cm_phase_margin_deg > 180
+  let cm_phase_margin_deg = cm_phase_margin_deg - 360
+end
+let crossover_mhz = ac2.fc_dm/1e6
+let cm_crossover_mhz = fc_cm/1e6
+if $op_ok = 0
+  echo "operating point outside 0.30 V +/- 20 mV or 0.55 V +/- 30 mV, figures forced to fail"
+  let dc_gain_db = 0
+  let phase_margin_deg = 0
+  let cm_phase_margin_deg = 0
+end
+print crossover_mhz cm_crossover_mhz
+print dc_gain_db phase_margin_deg cm_phase_margin_deg
+quit
+.endc
+.end

@@ -1,0 +1,76 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it and were given only the requirements and the plan. They worked concrete cases by hand and with difference-equation runs of the loop. A second reading of the plan and the specification added cases R2-1 to R2-4, which were then checked against the circuits. The table keeps the failing case, its severity, the fix and the run of this project that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - Power-down at ff_hot with the bench clock running. Kit flip-flops, clocked synchroniser flops, crowbar current in the CLK input gate and an unswitched clock generator add up to 300 to 400 nA against 200 nA.
+     - serious
+     - CLK enters a NOR gate with PD, the sequencer has five flip-flops reset by PD, every analog branch is cut from VDD by a PMOS of L >= 0.5 um, and every phase line is driven to its off level in power-down.
+     - ``pd_current`` row (power bench at ff_hot, clock running, entered from a running modulator)
+   * - DR-2
+     - Power-down current read before any comparator decision. A latch left at mid-rail by the operating point draws 50 to 200 uA.
+     - serious
+     - The SR output latch is forced to 0 by the integrator reset, which is high in power-down. The power bench enters power-down from a running modulator.
+     - ``pd_current`` row; the power bench prints ``dout_in_pd_v``
+   * - DR-3
+     - A PD pulse of 1 us between two CLK rising edges is not seen by a synchroniser, so READY stays high over wrong bits.
+     - serious
+     - PD resets the sequencer asynchronously. READY falls with PD and the whole sequence restarts.
+     - Pending: sequencer bench case with a short PD pulse, and a transistor run with a 1 us PD pulse after READY
+   * - DR-4
+     - After a long power-down the SC CMFB capacitors drift, and OTA1's output common mode is 0.13 to 0.17 V off at READY.
+     - minor
+     - While the integrators are in reset, the CMFB control node and sample capacitors are held at their working charge. The phases start four periods after the bias.
+     - ``ones_error`` rows at every corner; the density bench prints ``o1_cm_at_ready``
+   * - DR-5
+     - Loop benches held in phase 2 have no DC path at the virtual grounds or the CMFB control node, and a resistor across Ci1 puts the virtual ground at 0.55 V, where the PMOS pair has no headroom.
+     - serious
+     - DC is set through 1 Tohm paths from bench sources at the working levels, and the bench checks the operating point before it measures.
+     - ``ota1_loop`` and ``ota2_loop`` benches (they print ``vg_cm`` and ``out_cm``)
+   * - DR-6
+     - The second integrator samples OTA1 while it integrates, so with a single capacitor in Int2 the NTF is not (1-z^-1)^2.
+     - minor
+     - Int2 has its own DAC capacitor, Cs2/Cd2/Ci2 = 0.4/0.2/1.6 pF, so b2 = a1 a2.
+     - ``ones_error`` rows; pending: model bench and its difference-equation test against (1-z^-1)^2
+   * - DR-7
+     - About 800 devices and 600 time points per cycle give 19 to 32 minutes per 256-cycle input, past the bench and CI time limits.
+     - serious
+     - At most 500 devices, single RC delays, at most six flip-flops, one run for each input, four mismatch samples and no planted fault on a whole-circuit row.
+     - CPU time of the density bench at tt, in the design notes; CI wall time
+   * - DR-8
+     - The quantization noise at -6 dBFS is 1.2e-10 V^2 in a difference-equation run, so the peak SNDR is about 81 dB, not 82 dB.
+     - minor
+     - The plan expects about 81 dB. The 76 dB row keeps its margin and the 82 dB stretch row is printed as it falls.
+     - Pending: ``model_peak_sndr`` row and its stretch row
+   * - R2-1
+     - In phi1 each Cd2 bottom plate steps from VREFN to VREFP or stays, a mean step of +0.25 V, so every cycle pumps 50 fC of common-mode charge into each OTA2 virtual ground. The CMFB fixes only the output, and the virtual ground climbs toward 0.5 V, where the NMOS switches and the PMOS pair lose their headroom at ss_cold.
+     - serious
+     - Each Cd2 is two 100 fF units. In phi2 unit a rests on VREFP and unit b on VREFN. In phi1 the decision moves one unit on each side to the other reference, so the differential charge is unchanged and the common-mode step is zero.
+     - ``ones_error`` rows at every corner; the int2 schematic
+   * - R2-2
+     - Presetting the CMFB hold capacitors from VREFP and VREFN in power-down ties the OTA outputs to the references, and the off second-stage NMOS is then the only device between a reference and VSS. The row read only VDD.
+     - serious
+     - ``pd_current_na`` is the current into VDD plus the magnitudes of the currents into VREFP, VREFN, VINP and VINN. The OTA outputs are never tied to the references, and the CMFB is preset while the integrators are in reset.
+     - ``pd_current`` row (the power bench prints the reference share as ``pd_reference_current_na``)
+   * - R2-3
+     - Clamps that pull active-low phase lines to VDD in power-down back-feed a switched-off clock rail through the drivers, and a stopped non-overlap generator fights the clamp on one line.
+     - serious
+     - The clock generator forces every phase line to its off level from its own gates on VDD, with no clamp and no switched rail.
+     - ``pd_current`` row; the clkgen bench prints ``pd_leak_na``
+   * - R2-4
+     - Both loop benches were planned in phi2, but OTA2 integrates in phi1, where its feedback factor is lower and its load higher. A bench in phi2 shows about 1.5 times the margin ratio of the integrating phase.
+     - serious
+     - ``ota2_loop`` is held in phi1, with Cs2 and Cd2 on the virtual ground and the comparator as load. ``ota1_loop`` stays in phi2.
+     - ``ota2_phase_margin`` and ``ota2_cm_phase_margin`` rows
+
+Cases worked in the review that showed no fault: overload to 1.2 of full scale recovers within 64 cycles in a difference-equation run with clipped integrators, comparator metastability leaves e^-48 of the input after 225 ns, the reset residual costs at most 0.003 of density, and mid-rail transmission gates of L >= 0.3 um stay within 5 to 10 kohm at ss_cold.

@@ -1,0 +1,239 @@
+import math
+import os
+import subprocess
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+
+from density_figures import COLUMNS as DENSITY_COLUMNS, density_figures
+from power_figures import COLUMNS as POWER_COLUMNS, power_figures
+from waveforms import WaveformError, mean_between, read_table
+
+VDD = 1.2
+PERIOD = 1953.125e-9
+FIRST_RISE = 1e-6
+STEP = 20e-9
+CASES = os.path.join(ROOT, "tests", "cases")
+
+
+def clock(t):
+    phase = (t - FIRST_RISE) % PERIOD
+    return VDD if t >= FIRST_RISE and phase < PERIOD / 2 else 0.0
+
+
+def step(t, moment, before, after):
+    return after if t >= moment else before
+
+
+def write_table(path, columns, signals, stop):
+    names = ["time"] + columns
+    count = int(round(stop / STEP))
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for index in range(count + 1):
+            t = index * STEP
+            handle.write(" ".join(f"{value:.9e}" for value in [t] + [signals[name](t) for name in columns]) + "\n")
+
+
+def rising_edge(k):
+    return FIRST_RISE + k * PERIOD
+
+
+# density
+
+def density_table(tmp_path, bits, ready_at, return_to_zero=False):
+    """DOUT holds bit k through rising edge k after READY; edge 0 is the first after READY."""
+    first = math.ceil((ready_at - FIRST_RISE) / PERIOD)
+
+    def dout(t):
+        k = round((t - FIRST_RISE) / PERIOD) - first
+        if return_to_zero and abs(t - rising_edge(k + first)) > PERIOD / 4:
+            return 0.0
+        if not return_to_zero:
+            # DOUT changes 40 ns after CLK falls
+            k = math.floor((t - FIRST_RISE - PERIOD / 2 - 40e-9) / PERIOD) + 1 - first
+        return VDD if 0 <= k < len(bits) and bits[k] else 0.0
+
+    signals = {
+        "v(clk)": clock,
+        "v(pd)": lambda t: step(t, 1.01e-6, VDD, 0.0),
+        "v(ready)": lambda t: step(t, ready_at, 0.0, VDD),
+        "v(dout)": dout,
+        "v(xdut.o1p)": lambda t: 0.6,
+        "v(xdut.o1n)": lambda t: 0.5,
+    }
+    path = tmp_path / "density.txt"
+    write_table(path, DENSITY_COLUMNS, signals, rising_edge(first + len(bits)) + PERIOD / 4)
+    return read_table(path, DENSITY_COLUMNS)
+
+
+def test_density_three_quarters_at_half_scale(tmp_path):
+    table = density_table(tmp_path, [1, 1, 1, 0] * 64, ready_at=14.0e-6)
+    figures = density_figures(table, VDD, 0.5)
+    assert figures["ones_density"] == pytest.approx(0.75)
+    assert figures["ones_error"] == pytest.approx(0.0, abs=1e-12)
+    assert figures["wake_us"] == pytest.approx(12.99, abs=0.03)
+    assert figures["o1_cm_at_ready"] == pytest.approx(0.55)
+    assert figures["undecided_samples"] == 0
+
+
+def test_density_error_sign_of_input(tmp_path):
+    table = density_table(tmp_path, [1, 1, 1, 0] * 64, ready_at=14.0e-6)
+    assert density_figures(table, VDD, -0.5)["ones_error"] == pytest.approx(0.5)
+
+
+def test_density_counts_each_cycle_once(tmp_path):
+    bits = [1] * 200 + [0] * 56
+    table = density_table(tmp_path, bits, ready_at=14.0e-6)
+    figures = density_figures(table, VDD, 0.5)
+    assert figures["ones_density"] == pytest.approx(200 / 256)
+    assert figures["ones_error"] == pytest.approx(200 / 256 - 0.75)
+
+
+def test_density_reads_rising_edges(tmp_path):
+    # DOUT is high only near rising edges, so reading at falling edges would count none
+    table = density_table(tmp_path, [1, 0] * 128, ready_at=14.0e-6, return_to_zero=True)
+    assert density_figures(table, VDD, 0.0)["ones_density"] == pytest.approx(0.5)
+
+
+def test_density_ignores_bits_before_ready(tmp_path):
+    table = density_table(tmp_path, [0] * 256, ready_at=14.0e-6)
+    table["v(dout)"] = [VDD if t < 14.0e-6 else v for t, v in zip(table["time"], table["v(dout)"])]
+    assert density_figures(table, VDD, 0.0)["ones_density"] == pytest.approx(0.0)
+
+
+def test_density_too_few_cycles(tmp_path):
+    table = density_table(tmp_path, [1] * 100, ready_at=14.0e-6)
+    with pytest.raises(WaveformError, match="CLK rising edges"):
+        density_figures(table, VDD, 0.5)
+
+
+def test_density_without_ready(tmp_path):
+    table = density_table(tmp_path, [1] * 256, ready_at=14.0e-6)
+    table["v(ready)"] = [0.0] * len(table["time"])
+    with pytest.raises(WaveformError, match="READY"):
+        density_figures(table, VDD, 0.5)
+
+
+# power
+
+def power_table(tmp_path, pd_vdd_current, active_vdd_current, reference_current):
+    entry, release = 55.7e-6, 90.854e-6
+    ready_again = 104.0e-6
+
+    def pd(t):
+        return VDD if t < 1.01e-6 or entry <= t < release else 0.0
+
+    def supply(t):
+        if entry <= t < release:
+            return pd_vdd_current
+        if release <= t < ready_again:
+            return 1e-3          # wake transient, outside the active window
+        return active_vdd_current
+
+    def reference(t):
+        return reference_current if entry <= t < release else 2 * reference_current
+
+    signals = {
+        "v(clk)": clock,
+        "v(pd)": pd,
+        "v(ready)": lambda t: VDD if 14.0e-6 <= t < entry or t >= ready_again else 0.0,
+        "v(dout)": lambda t: 0.0 if entry <= t < release else clock(t),
+        "v(vdd)": lambda t: VDD,
+        "i(vsup)": lambda t: -supply(t),
+        "v(vrefp)": lambda t: 0.8,
+        "i(vrp)": lambda t: -reference(t),
+        "v(vrefn)": lambda t: 0.3,
+        "i(vrn)": lambda t: reference(t),
+        "v(vinp)": lambda t: 0.55,
+        "i(vip)": lambda t: 0.0,
+        "v(vinn)": lambda t: 0.55,
+        "i(vin)": lambda t: 0.0,
+    }
+    path = tmp_path / "power.txt"
+    write_table(path, POWER_COLUMNS, signals, 148e-6)
+    return read_table(path, POWER_COLUMNS)
+
+
+def test_power_known_currents(tmp_path):
+    table = power_table(tmp_path, 100e-9, 50e-6, 10e-9)
+    figures = power_figures(table, VDD, 15e-6)
+    assert figures["pd_vdd_current_na"] == pytest.approx(100, rel=1e-6)
+    assert figures["pd_reference_current_na"] == pytest.approx(20, rel=1e-6)
+    assert figures["pd_current_na"] == pytest.approx(120, rel=1e-6)
+    assert figures["dout_in_pd_v"] == pytest.approx(0.0)
+    # 60 uW from VDD, 16 nW into VREFP and 6 nW out of VREFN
+    assert figures["active_vdd_power_uw"] == pytest.approx(60.0, rel=1e-6)
+    assert figures["active_power_uw"] == pytest.approx(60.022, rel=1e-6)
+
+
+def test_power_supply_sense_is_signed(tmp_path):
+    table = power_table(tmp_path, 100e-9, 50e-6, 0.0)
+    table["i(vsup)"] = [-value for value in table["i(vsup)"]]
+    figures = power_figures(table, VDD, 15e-6)
+    assert figures["pd_current_na"] == pytest.approx(-100, rel=1e-6)
+    assert figures["active_power_uw"] == pytest.approx(-60.0, rel=1e-6)
+
+
+def test_power_without_second_wake(tmp_path):
+    table = power_table(tmp_path, 100e-9, 50e-6, 0.0)
+    table["v(pd)"] = [VDD if t >= 55.7e-6 or t < 1.01e-6 else 0.0 for t in table["time"]]
+    with pytest.raises(WaveformError, match="PD"):
+        power_figures(table, VDD, 15e-6)
+
+
+def test_power_settling_longer_than_power_down(tmp_path):
+    table = power_table(tmp_path, 100e-9, 50e-6, 0.0)
+    with pytest.raises(WaveformError, match="settling"):
+        power_figures(table, VDD, 40e-6)
+
+
+# tables and averages
+
+def test_mean_of_a_ramp():
+    time = [0.0, 1.0, 3.0]
+    assert mean_between(time, [0.0, 1.0, 3.0], 0.0, 2.0) == pytest.approx(1.0)
+    assert mean_between(time, [0.0, 1.0, 3.0], 1.0, 3.0) == pytest.approx(2.0)
+
+
+def test_mean_outside_record():
+    with pytest.raises(WaveformError, match="inside"):
+        mean_between([0.0, 1.0], [1.0, 1.0], 0.5, 2.0)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("missing_column.txt", "lacks the columns"),
+    ("garbled_row.txt", "not numeric"),
+    ("short_row.txt", "fields"),
+    ("no_header.txt", "no time column"),
+    ("empty.txt", "empty"),
+    ("nan_value.txt", "not finite"),
+])
+def test_bad_tables(case, message):
+    with pytest.raises(WaveformError, match=message):
+        read_table(os.path.join(CASES, case), DENSITY_COLUMNS)
+
+
+def test_missing_table(tmp_path):
+    with pytest.raises(WaveformError, match="cannot read"):
+        read_table(tmp_path / "absent.txt", DENSITY_COLUMNS)
+
+
+def test_command_fails_without_table(tmp_path):
+    result = subprocess.run(
+        [sys.executable, os.path.join(ROOT, "scripts", "density_figures.py"), str(tmp_path / "absent.txt"),
+         "--vdd", "1.2", "--input-fs", "0.5"],
+        capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "ones_error" not in result.stdout
+
+
+def test_command_fails_without_input_setting(tmp_path):
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    result = subprocess.run(
+        [sys.executable, os.path.join(ROOT, "scripts", "density_figures.py"), str(tmp_path / "absent.txt")],
+        capture_output=True, text=True, env=environment)
+    assert result.returncode == 2
