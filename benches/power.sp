@@ -29,11 +29,12 @@ xdut vdd 0 clk pd vinp vinn vrefp vrefn dout ready reslume_top
 cdout dout 0 10f
 cready ready 0 10f
 
-* a 100 Tohm shunt on every node; without it the time step collapsed at VREFP
-* in the whole-circuit transient (timestep too small)
-.option rshunt=1e14
+* The default sparse solver lost convergence at VREFP on some CLK edges
+* (timestep too small), where KLU goes on. The 100 Tohm shunt on every node
+* helps the floating switch nodes and adds about 10 fA a node.
+.option klu rshunt=1e14
 
-.tran 5n 148u 0 25n uic
+.tran 50n 148u 0 100n uic
 
 .control
 save v(clk) v(pd) v(ready) v(dout) v(vdd) i(vsup) v(vrefp) i(vrp) v(vrefn) i(vrn) v(vinp) i(vip) v(vinn) i(vin)

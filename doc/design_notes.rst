@@ -1,15 +1,75 @@
 Design notes
 ============
 
-Each entry records a design failure met while building Reslume, its cause and the fix.
+Each entry records a design failure met while building Reslume, with its cause and the fix. Figures name the run that gave them and come from the schematic unless they say otherwise.
 
 Simulation budgets
 ------------------
 
-Measured budgets are recorded here with the run that gave them.
+BUDGETS
 
-Failures and fixes
-------------------
+Whole circuit
+-------------
 
 Bench decks ran their transient twice
    ngspice in batch mode runs the netlist's analysis again after a ``.control`` block that has its own ``run``. Every bench deck now ends its control block with ``quit``, which halves the CPU time of each bench.
+
+Whole-circuit operating point did not converge
+   The density deck stopped at its first step because the DC solution of the whole circuit, with its floating switch and capacitor nodes, did not converge. The whole-circuit decks now ramp the supply, references and inputs up in 0.5 us with PD high and start the transient with ``uic``. The modulator therefore starts from a powered-down state, as it does on the chip.
+
+Time step collapsed at VREFP
+   The whole-circuit runs stopped with ``timestep too small`` at node VREFP, always within 2 ns of a CLK edge and at a different cycle for each input (50.8 us and 141.6 us at tt). Every node on VREFP was at rest at that moment. A 100 Tohm shunt on every node, a larger gmin, tighter pivot tolerances, trapezoidal integration and an ideal capacitor in place of the 20 pF MIM decoupling each failed in 60 us runs. A looser current tolerance (abstol of 1e-10) only moved the failure later. The KLU solver (``.option klu``) ran through, so the fault lies in the default sparse solver's handling of this matrix. The whole-circuit decks use KLU and keep the shunt, which adds about 10 fA a node.
+
+Bottom-plate phases raced the comparator
+   The first phase generator put phi2d only a few gate delays after phi2, so the comparator's latch could still change while the first integrator's DAC switches were closed. For a moment the PMOS switch to VREFP and the NMOS switch to VREFN on one bottom plate are then both on. The comparator now evaluates from the CLK falling edge, and phi2d follows through two RC stages, so D is settled before any DAC switch closes.
+
+Bias generator
+--------------
+
+Resistor-side NMOS was the only off device
+   Pulling the PMOS mirror gate to VDD in power-down left the NMOS on the rsil side as the only off device between the rails. A PMOS header of L = 0.5 um now cuts the whole core from VDD.
+
+Cut on the wrong side starved the core
+   A PMOS switch in the drain of that NMOS had almost no gate drive at ss_cold, and ib1 fell to 0.51 uA. The cut moved to the VDD side.
+
+Start-up recharger leaked
+   Powering the start-up recharger from the header node opened a leakage path of 11.9 nA at ff_hot. It is now powered from VDD (5.9 nA for the whole block in the bias_startup bench).
+
+Kick node lifted above the supply
+   On power-down entry the start-up capacitor lifted its node to 1.85 V at ff_hot. A slow 0.15/2 um PMOS in the enable inverter now limits it to 1.42 V.
+
+OTA and CMFB
+------------
+
+Output common mode was open loop in reset
+   With the CMFB control node forced in reset, the output common mode had no feedback and railed, leaving Ci1 charged wrongly. The second stage is now diode-connected in reset. The output common mode is 0.36 to 0.46 V in reset and reaches 0.55 V about five cycles after reset falls.
+
+Triode nulling resistor
+   A triode NMOS as the Miller nulling resistor varied about 3x with supply and threshold, which gave a flat loop gain and a 17 MHz crossover at ss_cold. It is now a 25 kohm rsil.
+
+Replica mismatch moved the output common mode
+   The output common mode was up to 86 mV low at ff_hot, because the load and replica NMOS had different finger widths. The loads, md and mc now use identical 0.3 um fingers.
+
+DC gain at ff_hot
+   The DC gain was 56 dB at ff_hot, with the first-stage node at 0.24 V and the loads near triode. A denser and longer second-stage NMOS (3/3 um) fixed it.
+
+Flicker noise
+   The flicker coefficient was 7.8e-11 V^2 with a small input pair. An 80 um^2 pair with 8 um loads lowered it, which cost common-mode phase margin (44.5 deg), restored by doubling md and mc for 1 uA more.
+
+Miller capacitor length
+   The Miller capacitor was first entered as 0.25 pF, giving an 11 MHz crossover. Its length is now 202.8 um (2.5 pF).
+
+Loop bench latched at ss_cold
+   The loop bench's operating point latched with the outputs at VSS at ss_cold. A 50 mV clamp on the CMFB DC source and ``.nodeset`` lines fixed it.
+
+Loop bench DC paths
+   The 1 Tohm paths planned for the loop benches move the virtual grounds by volts, because the gate tunnelling current of the input pair is 40 pA at tt and 160 pA at ff_hot. The benches set DC through 1e12 H chokes instead, which are open above 1 Hz. The CMFB control node gets its DC from a bench source that follows the output common mode, as the switching sample capacitors would.
+
+Sequencer
+---------
+
+Synthesis with the buffer excluded
+   Excluding sg13g2_buf_1 from synthesis made abc fail. It is allowed again and is not used.
+
+Outputs seen as undriven
+   Yosys ``check -assert`` saw the outputs as undriven until the Liberty file was read with ``read_liberty -lib`` first.

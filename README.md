@@ -1,0 +1,55 @@
+# Reslume
+
+Reslume is a second-order, single-bit, switched-capacitor delta-sigma modulator hard macro on IHP SG13G2. It digitises the photodiode channel of a wearable pulse-oximetry chip and aims at 76 dB peak SNDR in a 2 kHz band, sampling at 512 kHz (OSR 128) from a 1.08 to 1.32 V supply over -10 to 70 C. It draws at most 150 uW running and 200 nA powered down.
+
+What sets Reslume apart is its low-rail common-mode plan. Every virtual ground, top plate and reset level sits at VREFN (0.30 V) and every fixed level near a rail, so the switches on those nodes keep at least 0.78 V of gate drive at 1.08 V on the slow corner at -10 C, where an sg13_lv device at mid-rail barely conducts.
+
+## Block diagram
+
+```
+          phi1 sample / phi2 integrate       phi2 sample / phi1 integrate
+VINP/VINN --[TG]--Cs1--+--[OTA1]--+--[TG]--Cs2--+--[OTA2]--+--> [double-tail comparator + SR latch] --> DOUT
+                       |   Ci1    |             |   Ci2    |                 |
+VREFP/VREFN --[DAC]----+          |  Cd2 --[DAC]+          |                 |
+                 ^                                                           |
+                 +------------------------ D --------------------------------+
+CLK --> NOR with PD --> non-overlap phases (phi1, phi1d, phi2, phi2d, comparator clock)
+PD  --> sequencer (kit cells) --> bias enable, phase run, integrator reset, READY
+        constant-gm bias (rsil) --> OTA1 2 uA, OTA2 1 uA reference currents
+```
+
+| Port | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V, one supply for analog and logic |
+| CLK | input | 512 kHz sampling clock, 50 % duty |
+| PD | input | Power-down, high = off, asynchronous to CLK |
+| VINP, VINN | input | Differential input, common mode 0.55 V, full scale +/-0.5 V |
+| VREFP, VREFN | input | DAC references, 0.80 V and 0.30 V |
+| DOUT | output | Bitstream, 1 for a positive input, changes after CLK falls, read on CLK rising |
+| READY | output | High once the modulator runs from reset |
+
+The circuits are hand-written SPICE under `circuits/`, one block a file. The sequencer is SystemVerilog (`rtl/`), synthesised by Yosys to the kit's standard cells, and simulated as their transistors. The benches are ngspice decks under `benches/`.
+
+## Results
+
+RESULTS_TABLE
+
+## Tools
+
+The project needs the machine's ngspice, Yosys (with `read_slang`), Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with pytest, and `signoff`, the sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
+
+## Commands
+
+Build the sequencer netlist and run the main job, the ones density of the whole circuit at the typical corner:
+
+```
+make density
+```
+
+Run the tests of the measurement scripts:
+
+```
+make test
+```
+
+`.ci/run` builds everything, runs the tests, and runs `signoff run` on each configuration in `signoff/`.
