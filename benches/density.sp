@@ -18,10 +18,13 @@ rin inn_source vinn 1k
 * bench clock, 512 kHz, 5 ns edges, through 200 ohm
 vclk clk_source 0 pulse(0 {vdd} 1u 5n 5n 971.5625n 1953.125n)
 rclk clk_source clk 200
+* pin wiring; with only the gate load behind 200 ohm the time step collapsed on CLK edges
+cclk clk 0 50f
 
 * PD falls 10 ns after a CLK rising edge, the slowest phase for READY
 vpd pd_source 0 pwl(0 0 0.5u {vdd} 1.01u {vdd} 1.015u 0)
 rpd pd_source pd 200
+cpd pd 0 50f
 
 xdut vdd 0 clk pd vinp vinn vrefp vrefn dout ready reslume_top
 
@@ -29,20 +32,18 @@ xdut vdd 0 clk pd vinp vinn vrefp vrefn dout ready reslume_top
 cdout dout 0 10f
 cready ready 0 10f
 
-* The default sparse solver lost convergence at VREFP on some CLK edges
-* (timestep too small), where KLU goes on. The 100 Tohm shunt on every node
-* helps the floating switch nodes and adds about 10 fA a node.
-.option klu rshunt=1e14
+* a 100 Tohm shunt on every node for the floating switch nodes, about 10 fA a node
+.option rshunt=1e14
 
 * READY within about 15 us, then 256 cycles
 .tran 50n 517u 0 100n uic
 
 .control
-save v(clk) v(pd) v(ready) v(dout) v(xdut.o1p) v(xdut.o1n)
+save v(clk) v(pd) v(ready) v(dout) v(xdut.o1p) v(xdut.o1n) v(xdut.vg2p) v(xdut.vg2n)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata density.txt v(clk) v(pd) v(ready) v(dout) v(xdut.o1p) v(xdut.o1n)
+wrdata density.txt v(clk) v(pd) v(ready) v(dout) v(xdut.o1p) v(xdut.o1n) v(xdut.vg2p) v(xdut.vg2n)
 quit
 .endc
 .end

@@ -18,10 +18,13 @@ rin inn_source vinn 1k
 * bench clock, 512 kHz, 5 ns edges, through 200 ohm; it keeps running in power-down
 vclk clk_source 0 pulse(0 {vdd} 1u 5n 5n 971.5625n 1953.125n)
 rclk clk_source clk 200
+* pin wiring; with only the gate load behind 200 ohm the time step collapsed on CLK edges
+cclk clk 0 50f
 
 * wake, run, enter power-down from a running modulator, wake again
 vpd pd_source 0 pwl(0 0 0.5u {vdd} 1.01u {vdd} 1.015u 0 55.7u 0 55.705u {vdd} 90.854u {vdd} 90.859u 0)
 rpd pd_source pd 200
+cpd pd 0 50f
 
 xdut vdd 0 clk pd vinp vinn vrefp vrefn dout ready reslume_top
 
@@ -29,10 +32,8 @@ xdut vdd 0 clk pd vinp vinn vrefp vrefn dout ready reslume_top
 cdout dout 0 10f
 cready ready 0 10f
 
-* The default sparse solver lost convergence at VREFP on some CLK edges
-* (timestep too small), where KLU goes on. The 100 Tohm shunt on every node
-* helps the floating switch nodes and adds about 10 fA a node.
-.option klu rshunt=1e14
+* a 100 Tohm shunt on every node for the floating switch nodes, about 10 fA a node
+.option rshunt=1e14
 
 .tran 50n 148u 0 100n uic
 

@@ -8,7 +8,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from waveforms import WaveformError, first_crossing, crossings, read_table, value_at
 
 CYCLES = 256
-COLUMNS = ["v(clk)", "v(pd)", "v(ready)", "v(dout)", "v(xdut.o1p)", "v(xdut.o1n)"]
+COLUMNS = ["v(clk)", "v(pd)", "v(ready)", "v(dout)", "v(xdut.o1p)", "v(xdut.o1n)", "v(xdut.vg2p)", "v(xdut.vg2n)"]
 
 
 def density_figures(table, vdd, input_fs, cycles=CYCLES):
@@ -26,6 +26,10 @@ def density_figures(table, vdd, input_fs, cycles=CYCLES):
     ones = sum(1 for sample in samples if sample > half)
     undecided = sum(1 for sample in samples if 0.2 * vdd < sample < 0.8 * vdd)
 
+    # OTA2 virtual-ground common mode at the same edges, where it holds
+    vg2_cm = [0.5 * (value_at(time, table["v(xdut.vg2p)"], edge) + value_at(time, table["v(xdut.vg2n)"], edge))
+              for edge in edges[:cycles]]
+
     density = ones / cycles
     o1_cm = 0.5 * (value_at(time, table["v(xdut.o1p)"], ready) + value_at(time, table["v(xdut.o1n)"], ready))
     return {
@@ -34,6 +38,8 @@ def density_figures(table, vdd, input_fs, cycles=CYCLES):
         "wake_us": (ready - pd_release) * 1e6,
         "o1_cm_at_ready": o1_cm,
         "undecided_samples": undecided,
+        "vg2_cm_max": max(vg2_cm),
+        "vg2_cm_min": min(vg2_cm),
     }
 
 

@@ -64,6 +64,8 @@ def density_table(tmp_path, bits, ready_at, return_to_zero=False):
         "v(dout)": dout,
         "v(xdut.o1p)": lambda t: 0.6,
         "v(xdut.o1n)": lambda t: 0.5,
+        "v(xdut.vg2p)": lambda t: 0.30 + 0.1 * t / 1e-3,
+        "v(xdut.vg2n)": lambda t: 0.32 + 0.1 * t / 1e-3,
     }
     path = tmp_path / "density.txt"
     write_table(path, DENSITY_COLUMNS, signals, rising_edge(first + len(bits)) + PERIOD / 4)
@@ -78,6 +80,10 @@ def test_density_three_quarters_at_half_scale(tmp_path):
     assert figures["wake_us"] == pytest.approx(12.99, abs=0.03)
     assert figures["o1_cm_at_ready"] == pytest.approx(0.55)
     assert figures["undecided_samples"] == 0
+    # the common mode climbs 0.1 V a millisecond from 0.31 V, read from the first to the last edge
+    first_edge = rising_edge(math.ceil((14.0e-6 - FIRST_RISE) / PERIOD))
+    assert figures["vg2_cm_min"] == pytest.approx(0.31 + 100 * first_edge, abs=1e-6)
+    assert figures["vg2_cm_max"] == pytest.approx(0.31 + 100 * (first_edge + 255 * PERIOD), abs=1e-6)
 
 
 def test_density_error_sign_of_input(tmp_path):
