@@ -17,8 +17,8 @@ Bench decks ran their transient twice
 Whole-circuit operating point did not converge
    The density deck stopped at its first step because the DC solution of the whole circuit, with its floating switch and capacitor nodes, did not converge. The whole-circuit decks now ramp the supply, references and inputs up in 0.5 us with PD high and start the transient with ``uic``. The modulator therefore starts from a powered-down state, as it does on the chip.
 
-Time step collapsed at VREFP
-   The whole-circuit runs stopped with ``timestep too small`` at node VREFP, always within 2 ns of a CLK edge and at a different cycle for each input (50.8 us and 141.6 us at tt). Every node on VREFP was at rest at that moment. A 100 Tohm shunt on every node, a larger gmin, tighter pivot tolerances, trapezoidal integration and an ideal capacitor in place of the 20 pF MIM decoupling each failed in 60 us runs. A looser current tolerance (abstol of 1e-10) only moved the failure later. The KLU solver (``.option klu``) ran through, so the fault lies in the default sparse solver's handling of this matrix. The whole-circuit decks use KLU and keep the shunt, which adds about 10 fA a node.
+Time step collapsed on CLK edges
+   The whole-circuit runs stopped with ``timestep too small``, always within 2 ns of the start of a CLK edge, and at a different cycle for each input (for example 59.6 us and 121 us at tt). ngspice named node VREFP, but with VREFP split into four nets behind 1 ohm resistors it still named the bench's VREFP node, so the name did not point at the cause. A 100 Tohm shunt on every node, a larger gmin, tighter pivot tolerances, trapezoidal integration, DC references, an ideal capacitor in place of the MIM decoupling, a looser current tolerance and the KLU solver each failed or only moved the failure. The CLK pin had only a few femtofarads of gate and wire load behind the bench's 200 ohm, a picosecond pole on a 5 ns edge. The whole-circuit decks now put 50 fF of pin wiring on CLK and PD, and the 60 us run that had failed at 59.6 us goes through. The decks keep the shunt, which adds about 10 fA a node.
 
 Bottom-plate phases raced the comparator
    The first phase generator put phi2d only a few gate delays after phi2, so the comparator's latch could still change while the first integrator's DAC switches were closed. For a moment the PMOS switch to VREFP and the NMOS switch to VREFN on one bottom plate are then both on. The comparator now evaluates from the CLK falling edge, and phi2d follows through two RC stages, so D is settled before any DAC switch closes.
@@ -64,6 +64,30 @@ Loop bench latched at ss_cold
 
 Loop bench DC paths
    The 1 Tohm paths planned for the loop benches move the virtual grounds by volts, because the gate tunnelling current of the input pair is 40 pA at tt and 160 pA at ff_hot. The benches set DC through 1e12 H chokes instead, which are open above 1 Hz. The CMFB control node gets its DC from a bench source that follows the output common mode, as the switching sample capacitors would.
+
+Comparator
+----------
+
+Stored bit loaded the latch inputs
+   In the SR latch the PMOS gated by the comparator outputs sat at the output end of their stacks, so their gate load depended on the stored bit. That gave about 0.9 mV of systematic offset, and a -1 mV input decided 1. Those PMOS now sit at the VDD end, and the two NOR PMOS are the same size.
+
+Starved first-stage tail
+   A narrow, current-limited first-stage tail made decisions near the threshold move by about 1 mV. The tail is a 1.5 um minimum-length device.
+
+Offset from the latch
+   With minimum-size latch, reset and precharge devices the offset sigma was 5.4 mV, because the first stage gains only 6 to 8. Long-channel latch, reset and precharge devices and a 16 um^2 input pair bring it to about 1.8 mV (ten seeds at tt, outside sign-off).
+
+Gate leakage in clear
+   The comparator drew 23 nA in clear at ff_hot, mostly gate tunnelling of the reset NMOS whose gates sit at VDD in power-down. Reset NMOS of 2/0.5 um bring it to 15 nA.
+
+Offset defeated the 1 mV test
+   The +/-1 mV decision checks failed whenever the mismatch offset passed 1 mV. The comparator bench now ramps the input to find the offset and tests +/-1 mV about it.
+
+Clock generator
+---------------
+
+Off PMOS leakage in the stacks
+   The off PMOS in the NOR stacks leaked about 1.8 nA each at ff_hot. PMOS that are off in power-down use L = 0.2 um, and the block leakage fell from 14.4 to 10.9 nA.
 
 Sequencer
 ---------
