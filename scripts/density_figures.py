@@ -5,7 +5,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from waveforms import WaveformError, first_crossing, crossings, read_table, value_at
+from waveforms import WaveformError, crossings, first_crossing, read_table, report, setting, value_at
 
 CYCLES = 256
 COLUMNS = ["v(clk)", "v(pd)", "v(ready)", "v(dout)", "v(xdut.o1p)", "v(xdut.o1n)", "v(xdut.vg2p)", "v(xdut.vg2n)"]
@@ -52,21 +52,12 @@ def main():
 
     try:
         table_path = arguments.table or os.path.join(os.environ["SIGNOFF_DIR"], "density.txt")
-        vdd = arguments.vdd if arguments.vdd is not None else float(os.environ["SIGNOFF_VDD"])
-        input_fs = arguments.input_fs if arguments.input_fs is not None else float(os.environ["SIGNOFF_INPUT_FS"])
+        vdd = setting(arguments.vdd, "SIGNOFF_VDD")
+        input_fs = setting(arguments.input_fs, "SIGNOFF_INPUT_FS")
     except (KeyError, ValueError) as error:
         print(f"density_figures: no usable setting for {error}", file=sys.stderr)
         return 2
-
-    try:
-        figures = density_figures(read_table(table_path, COLUMNS), vdd, input_fs)
-    except WaveformError as error:
-        print(f"density_figures: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
+    return report("density_figures", lambda: density_figures(read_table(table_path, COLUMNS), vdd, input_fs))
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -5,7 +5,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from waveforms import WaveformError, crossings, first_crossing, mean_between, read_table
+from waveforms import WaveformError, crossings, first_crossing, mean_between, read_table, report, setting
 
 # pin voltage and the bench source that feeds it; ngspice counts a source's
 # current positive into its plus node, so the current into the macro is -i
@@ -75,20 +75,12 @@ def main():
 
     try:
         table_path = arguments.table or os.path.join(os.environ["SIGNOFF_DIR"], "power.txt")
-        vdd = arguments.vdd if arguments.vdd is not None else float(os.environ["SIGNOFF_VDD"])
+        vdd = setting(arguments.vdd, "SIGNOFF_VDD")
     except (KeyError, ValueError) as error:
         print(f"power_figures: no usable setting for {error}", file=sys.stderr)
         return 2
-
-    try:
-        figures = power_figures(read_table(table_path, COLUMNS), vdd, arguments.settle_us * 1e-6)
-    except WaveformError as error:
-        print(f"power_figures: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
+    settle = arguments.settle_us * 1e-6
+    return report("power_figures", lambda: power_figures(read_table(table_path, COLUMNS), vdd, settle))
 
 if __name__ == "__main__":
     sys.exit(main())

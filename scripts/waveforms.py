@@ -1,6 +1,8 @@
 """Reading ngspice wrdata tables and measuring edges and averages on them."""
 
 import math
+import os
+import sys
 
 
 class WaveformError(Exception):
@@ -101,3 +103,20 @@ def mean_between(time, values, start, stop):
     for (t0, v0), (t1, v1) in zip(points, points[1:]):
         area += 0.5 * (v0 + v1) * (t1 - t0)
     return area / (stop - start)
+
+
+def setting(value, variable):
+    """A value given on the command line, or else the one signoff sets in the environment."""
+    return value if value is not None else float(os.environ[variable])
+
+
+def report(program, compute):
+    """Print the figures that compute returns, one 'name = value' a line; 1 on a waveform error."""
+    try:
+        figures = compute()
+    except WaveformError as error:
+        print(f"{program}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
