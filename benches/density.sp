@@ -18,7 +18,7 @@ rin inn_source vinn 1k
 * bench clock, 512 kHz, 5 ns edges, through 200 ohm
 vclk clk_source 0 pulse(0 {vdd} 1u 5n 5n 971.5625n 1953.125n)
 rclk clk_source clk 200
-* pin wiring; with only the gate load behind 200 ohm the time step collapsed on CLK edges
+* pin wiring
 cclk clk 0 50f
 
 * PD falls 10 ns after a CLK rising edge, the slowest phase for READY
@@ -36,7 +36,8 @@ cready ready 0 10f
 .option rshunt=1e14
 
 * READY within about 15 us, then 256 cycles
-.tran 50n 517u 0 100n uic
+* 25 ns steps at most; with 100 ns the run stopped more often (timestep too small)
+.tran 5n 517u 0 25n uic
 
 .control
 save v(clk) v(pd) v(ready) v(dout) v(xdut.o1p) v(xdut.o1n) v(xdut.vg2p) v(xdut.vg2n)

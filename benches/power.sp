@@ -18,7 +18,7 @@ rin inn_source vinn 1k
 * bench clock, 512 kHz, 5 ns edges, through 200 ohm; it keeps running in power-down
 vclk clk_source 0 pulse(0 {vdd} 1u 5n 5n 971.5625n 1953.125n)
 rclk clk_source clk 200
-* pin wiring; with only the gate load behind 200 ohm the time step collapsed on CLK edges
+* pin wiring
 cclk clk 0 50f
 
 * wake, run, enter power-down from a running modulator, wake again

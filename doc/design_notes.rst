@@ -17,8 +17,8 @@ Bench decks ran their transient twice
 Whole-circuit operating point did not converge
    The density deck stopped at its first step because the DC solution of the whole circuit, with its floating switch and capacitor nodes, did not converge. The whole-circuit decks now ramp the supply, references and inputs up in 0.5 us with PD high and start the transient with ``uic``. The modulator therefore starts from a powered-down state, as it does on the chip.
 
-Time step collapsed on CLK edges
-   The whole-circuit runs stopped with ``timestep too small``, always within 2 ns of the start of a CLK edge, and at a different cycle for each input (for example 59.6 us and 121 us at tt). ngspice named node VREFP, but with VREFP split into four nets behind 1 ohm resistors it still named the bench's VREFP node, so the name did not point at the cause. A 100 Tohm shunt on every node, a larger gmin, tighter pivot tolerances, trapezoidal integration, DC references, an ideal capacitor in place of the MIM decoupling, a looser current tolerance and the KLU solver each failed or only moved the failure. The CLK pin had only a few femtofarads of gate and wire load behind the bench's 200 ohm, a picosecond pole on a 5 ns edge. The whole-circuit decks now put 50 fF of pin wiring on CLK and PD, and the 60 us run that had failed at 59.6 us goes through. The decks keep the shunt, which adds about 10 fA a node.
+Time step collapsed in the whole-circuit runs
+   The whole-circuit runs stopped with ``timestep too small`` at random points, from 1.9 us to 190 us, at a different point for each input and mismatch sample. ngspice named node VREFP each time, but with VREFP split into four nets behind 1 ohm resistors it still named the bench's VREFP node, so the name did not point at the cause. A dump of every node before one failure showed the circuit at rest. A 100 Tohm shunt on every node, a larger gmin, more Newton iterations, tighter pivot tolerances, trapezoidal integration, DC references, an ideal capacitor in place of the MIM decoupling, 50 fF of pin wiring on CLK and PD, a smooth clock without breakpoints, the KLU solver and a 100 pA current tolerance each failed or only moved the failure, and so did plain resistors in place of every rsil (a diagnostic copy). A 1 nA current tolerance (``abstol``) let the shortest failing case run through, so the whole-circuit decks use it. It is far below the switch, OTA and bias currents, and under a hundredth of the power-down limit. The decks keep the shunt and the pin wiring.
 
 Bottom-plate phases raced the comparator
    The first phase generator put phi2d only a few gate delays after phi2, so the comparator's latch could still change while the first integrator's DAC switches were closed. For a moment the PMOS switch to VREFP and the NMOS switch to VREFN on one bottom plate are then both on. The comparator now evaluates from the CLK falling edge, and phi2d follows through two RC stages, so D is settled before any DAC switch closes.
