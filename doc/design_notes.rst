@@ -6,7 +6,11 @@ Each entry records a design failure met while building Reslume, with its cause a
 Simulation budgets
 ------------------
 
-BUDGETS
+The whole circuit holds 385 MOS devices: the sequencer's kit cells 192, the clock generator 42, the two OTAs 25 each, the second integrator 34, the first 28, the comparator 26 and the bias 13.
+
+The CPU time of one density run at tt was measured on part of the run, since no full run finishes yet (see below). With a 25 ns maximum step the deck took 120 CPU-s for its first 62 us, of which 15 us are the wake from power-down. At that rate the 517 us run needs about 17 CPU-min, over the budget of 12. With an earlier phase generator and the same step the run took about 450 time points a cycle, most of them within 50 ns after each clock edge, and a 100 ns maximum step saved little (139 CPU-s for the first 60 us). The budget stays open.
+
+The power-down current at ff_hot is 148.5 nA (power bench, sign-off run of a clean clone, schematic), against 200 nA and the plan's 120 nA. Of this 138.6 nA is drawn from VDD and 9.9 nA from the references. The active power at tt is 44.5 uW.
 
 Whole circuit
 -------------
@@ -17,8 +21,12 @@ Bench decks ran their transient twice
 Whole-circuit operating point did not converge
    The density deck stopped at its first step because the DC solution of the whole circuit, with its floating switch and capacitor nodes, did not converge. The whole-circuit decks now ramp the supply, references and inputs up in 0.5 us with PD high and start the transient with ``uic``. The modulator therefore starts from a powered-down state, as it does on the chip.
 
-Time step collapsed in the whole-circuit runs
-   The whole-circuit runs stopped with ``timestep too small`` at random points, from 1.9 us to 190 us, at a different point for each input and mismatch sample. ngspice named node VREFP each time, but with VREFP split into four nets behind 1 ohm resistors it still named the bench's VREFP node, so the name did not point at the cause. A dump of every node before one failure showed the circuit at rest. A 100 Tohm shunt on every node, a larger gmin, more Newton iterations, tighter pivot tolerances, trapezoidal integration, DC references, an ideal capacitor in place of the MIM decoupling, 50 fF of pin wiring on CLK and PD, a smooth clock without breakpoints, the KLU solver and a 100 pA current tolerance each failed or only moved the failure, and so did plain resistors in place of every rsil (a diagnostic copy). A 1 nA current tolerance (``abstol``) let the shortest failing case run through, so the whole-circuit decks use it. It is far below the switch, OTA and bias currents, and under a hundredth of the power-down limit. The decks keep the shunt and the pin wiring.
+Whole-circuit runs stop with timestep too small (open)
+   The whole-circuit transients stop with ``timestep too small`` at points that differ with the input and the mismatch sample, from 0.1 us to 224 us. Each failing run fails again at the same time when it is repeated, so the results are reproducible. In the sign-off run of the clean clone every density run at tt stopped, the nominal ones at 128.9 us (+0.5 FS) and 137.7 us (-0.5 FS). One earlier run at tt with +0.5 FS and a first-cut phase generator reached its 256 cycles and gave a ones density of exactly 0.75 (wake 13.66 us), so the loop itself works.
+
+   ngspice names node VREFP every time. With VREFP split into four nets behind 1 ohm resistors, and with every block but the sequencer removed, it still names the bench's VREFP node, which then hangs only on a 50 ohm resistor. The name therefore does not point at the cause. A dump of every node before one failure showed the circuit at rest. In a diagnostic copy with only the sequencer's kit cells the failure came during the supply ramp at 0.15 us. We take this as a device evaluation that goes bad at some state, so that no step size converges, but this was not proven.
+
+   These changes each failed or only moved the failure: a 100 Tohm shunt on every node, a larger gmin, more Newton iterations, tighter pivot tolerances, trapezoidal integration, DC references, an ideal capacitor in place of the MIM decoupling, 50 fF of pin wiring on CLK and PD, a smooth clock without breakpoints, the KLU solver, current tolerances of 100 pA and 1 nA, a looser and a tighter reltol, and plain resistors in place of every rsil. A maximum step of 25 ns let more 60 us runs through than 10, 50 or 100 ns, so the density deck uses it. The density rows stand in the pending list until the cause is found.
 
 Bottom-plate phases raced the comparator
    The first phase generator put phi2d only a few gate delays after phi2, so the comparator's latch could still change while the first integrator's DAC switches were closed. For a moment the PMOS switch to VREFP and the NMOS switch to VREFN on one bottom plate are then both on. The comparator now evaluates from the CLK falling edge, and phi2d follows through two RC stages, so D is settled before any DAC switch closes.

@@ -15,13 +15,13 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - DR-1
      - Power-down at ff_hot with the bench clock running. Kit flip-flops, clocked synchroniser flops, crowbar current in the CLK input gate and an unswitched clock generator add up to 300 to 400 nA against 200 nA.
      - serious
-     - CLK enters a NOR gate with PD, the sequencer has five flip-flops reset by PD, every analog branch is cut from VDD by a PMOS of L >= 0.5 um, and every phase line is driven to its off level in power-down.
+     - CLK enters a NOR gate with PD, the sequencer has five flip-flops reset by PD, every analog branch is cut from VDD by a PMOS of L >= 0.5 um or has its mirror gate pulled off, and every phase line is driven to its off level in power-down.
      - ``pd_current`` row (power bench at ff_hot, clock running, entered from a running modulator)
    * - DR-2
      - Power-down current read before any comparator decision. A latch left at mid-rail by the operating point draws 50 to 200 uA.
      - serious
      - The SR output latch is forced to 0 by the integrator reset, which is high in power-down. The power bench enters power-down from a running modulator.
-     - ``pd_current`` row; the power bench prints ``dout_in_pd_v``
+     - ``pd_current`` row, and the own row ``dout_in_pd`` (DOUT under 0.1 V in power-down at ff_hot)
    * - DR-3
      - A PD pulse of 1 us between two CLK rising edges is not seen by a synchroniser, so READY stays high over wrong bits.
      - serious
@@ -56,17 +56,17 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - In phi1 each Cd2 bottom plate steps from VREFN to VREFP or stays, a mean step of +0.25 V, so every cycle pumps 50 fC of common-mode charge into each OTA2 virtual ground. The CMFB fixes only the output, and the virtual ground climbs toward 0.5 V, where the NMOS switches and the PMOS pair lose their headroom at ss_cold.
      - serious
      - Each Cd2 is two 100 fF units. In phi2 unit a rests on VREFP and unit b on VREFN. In phi1 the decision moves one unit on each side to the other reference, so the differential charge is unchanged and the common-mode step is zero.
-     - ``ones_error`` rows at every corner; the int2 schematic
+     - Own rows ``ota2_vg_cm_high`` and ``ota2_vg_cm_low`` (density bench, every corner, both inputs)
    * - R2-2
      - Presetting the CMFB hold capacitors from VREFP and VREFN in power-down ties the OTA outputs to the references, and the off second-stage NMOS is then the only device between a reference and VSS. The row read only VDD.
      - serious
      - ``pd_current_na`` is the current into VDD plus the magnitudes of the currents into VREFP, VREFN, VINP and VINN. The OTA outputs are never tied to the references, and the CMFB is preset while the integrators are in reset.
-     - ``pd_current`` row (the power bench prints the reference share as ``pd_reference_current_na``)
+     - ``pd_current`` row, and the own row ``pd_reference_current`` (at most 20 nA from the references at ff_hot)
    * - R2-3
      - Clamps that pull active-low phase lines to VDD in power-down back-feed a switched-off clock rail through the drivers, and a stopped non-overlap generator fights the clamp on one line.
      - serious
      - The clock generator forces every phase line to its off level from its own gates on VDD, with no clamp and no switched rail.
-     - ``pd_current`` row; the clkgen bench prints ``pd_leak_na``
+     - ``pd_current`` row, and the own row ``clkgen_pd_leak`` (at most 30 nA, every corner)
    * - R2-4
      - Both loop benches were planned in phi2, but OTA2 integrates in phi1, where its feedback factor is lower and its load higher. A bench in phi2 shows about 1.5 times the margin ratio of the integrating phase.
      - serious

@@ -32,7 +32,22 @@ The circuits are hand-written SPICE under `circuits/`, one block a file. The seq
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (no block is drawn yet) and from the sign-off run of a clean clone (`.ci/run`, `signoff run signoff/reslume.toml`). The model and the logic rows are not built yet, and the whole-circuit density runs do not finish (see below). `signoff/pending` lists everything that is open.
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| OTA1 DC gain in its phi2 loop | >= 60 dB | 70.6 dB | 70.9 dB | 69.1 dB |
+| OTA1 phase margin | >= 55 deg | 74.5 deg | 81.9 deg | 67.7 deg |
+| OTA1 CMFB phase margin | >= 45 deg | 61.8 deg | 64.8 deg | 58.8 deg |
+| OTA2 phase margin in its phi1 loop | >= 55 deg | 70.0 deg | 74.2 deg | 65.4 deg |
+| OTA2 CMFB phase margin | >= 45 deg | 67.6 deg | 70.5 deg | 64.1 deg |
+| Bias start-up to within 5 % | <= 5 us | 0.30 us | 0.43 us | 0.27 us |
+| Power-down current (VDD, references and inputs) | <= 200 nA at ff_hot | | | 148.5 nA |
+| Active power | <= 150 uW at tt | 44.5 uW | | |
+| Clock generator leakage in power-down | <= 30 nA | 0.45 nA | 0.06 nA | 10.9 nA |
+| Ones-density error at +/-0.5 FS, 256 cycles | <= 0.01 (tt), 0.02 | not measured | not measured | not measured |
+
+The whole-circuit density runs stop in ngspice with `timestep too small` before their 256 cycles, at the typical corner after 128.9 us (+0.5 FS) and 137.7 us (-0.5 FS). An earlier run of the whole circuit at tt and +0.5 FS, with a first-cut phase generator, reached its 256 cycles with a ones density of exactly 0.75 and READY 13.66 us after PD fell. `doc/design_notes.rst` records what was tried.
 
 ## Tools
 
