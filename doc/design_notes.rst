@@ -8,7 +8,7 @@ Simulation budgets
 
 The whole circuit holds 385 MOS devices: the sequencer's kit cells 192, the clock generator 42, the two OTAs 25 each, the second integrator 34, the first 28, the comparator 26 and the bias 13.
 
-The CPU time of one density run at tt was measured on part of the run, since no full run finishes yet (see below). With a 25 ns maximum step the deck took 120 CPU-s for its first 62 us, of which 15 us are the wake from power-down. At that rate the 517 us run needs about 17 CPU-min, over the budget of 12. With an earlier phase generator and the same step the run took about 450 time points a cycle, most of them within 50 ns after each clock edge, and a 100 ns maximum step saved little (139 CPU-s for the first 60 us). The budget stays open.
+The CPU time of one density run at tt was measured on part of the run, since no full run finishes yet (see below). With a 25 ns maximum step the deck took 120 CPU-s for its first 62 us, of which 15 us are the wake from power-down. At that rate the 517 us run needs about 17 CPU-min, over the budget of 12. The two diagnostic runs with gate current switched off that finished took 1108 and 1118 CPU-s (18.5 CPU-min). With an earlier phase generator and the same step the run took about 450 time points a cycle, most of them within 50 ns after each clock edge, and a 100 ns maximum step saved little (139 CPU-s for the first 60 us). The budget stays open.
 
 The power-down current at ff_hot is 148.5 nA (power bench, sign-off run of a clean clone, schematic), against 200 nA and the plan's 120 nA. Of this 138.6 nA is drawn from VDD and 9.9 nA from the references. The active power at tt is 44.5 uW.
 
@@ -24,7 +24,7 @@ Whole-circuit operating point did not converge
 Whole-circuit runs stop with timestep too small (open)
    The whole-circuit transients stop with ``timestep too small`` at points that differ with the input and the mismatch sample, from 0.1 us to 224 us. Each failing run fails again at the same time when it is repeated, so the results are reproducible. In the sign-off run of the clean clone every density run at tt stopped, the nominal ones at 128.9 us (+0.5 FS) and 137.7 us (-0.5 FS). One earlier run at tt with +0.5 FS and a first-cut phase generator reached its 256 cycles and gave a ones density of exactly 0.75 (wake 13.66 us), so the loop itself works.
 
-   ngspice names node VREFP every time. With VREFP split into four nets behind 1 ohm resistors, and with every block but the sequencer removed, it still names the bench's VREFP node, which then hangs only on a 50 ohm resistor. The name therefore does not point at the cause. A dump of every node before one failure showed the circuit at rest. In a diagnostic copy with only the sequencer's kit cells the failure came during the supply ramp at 0.15 us. We take this as a device evaluation that goes bad at some state, so that no step size converges, but this was not proven.
+   ngspice names node VREFP every time. With VREFP split into four nets behind 1 ohm resistors, and with every block but the sequencer removed, it still names the bench's VREFP node, which then hangs only on a 50 ohm resistor. The name therefore does not point at the cause. A dump of every node before one failure showed the circuit at rest. In a diagnostic copy with only the sequencer's kit cells the failure came during the supply ramp at 0.15 us. We take this as a device evaluation that goes bad at some state, so that no step size converges. A diagnostic copy of the kit's MOS parameters with the gate-current switch off (``swigate = 0``) let that case and both nominal tt density runs finish: ones densities of exactly 0.75 and 0.25 (error 0), READY 11.71 us after PD, 1108 and 1118 CPU-s. Switching off GIDL, impact ionisation or the full junction model did not change the failing case. So the failures come with the PSP gate-current model, though it is not yet known at which device or bias. The sign-off runs keep the kit's models unchanged, since gate current is real leakage in the power-down figures.
 
    These changes each failed or only moved the failure: a 100 Tohm shunt on every node, a larger gmin, more Newton iterations, tighter pivot tolerances, trapezoidal integration, DC references, an ideal capacitor in place of the MIM decoupling, 50 fF of pin wiring on CLK and PD, a smooth clock without breakpoints, the KLU solver, current tolerances of 100 pA and 1 nA, a looser and a tighter reltol, and plain resistors in place of every rsil. A maximum step of 25 ns let more 60 us runs through than 10, 50 or 100 ns, so the density deck uses it. The density rows stand in the pending list until the cause is found.
 

@@ -49,7 +49,7 @@ Every figure below comes from the schematic (no block is drawn yet) and from the
 | Ones-density error, tt mismatch samples 2 and 3 at +0.5 FS | <= 0.02 | 0 and 0 | | |
 | Power-down release to READY, same two samples | <= 15 us | 11.71 us | | |
 
-The whole-circuit density runs stop in ngspice with `timestep too small` before their 256 cycles, at the typical corner after 128.9 us (+0.5 FS) and 137.7 us (-0.5 FS), and in six of the eight mismatch runs. The two mismatch runs that finish count a ones density of exactly 0.75, but they also show the OTA2 virtual ground climbing to 0.45 V, over the project's own 0.35 V row. An earlier run of the whole circuit at tt and +0.5 FS, with a first-cut phase generator, reached its 256 cycles with a ones density of exactly 0.75 and READY 13.66 us after PD fell. `doc/design_notes.rst` records what was tried.
+The whole-circuit density runs stop in ngspice with `timestep too small` before their 256 cycles, at the typical corner after 128.9 us (+0.5 FS) and 137.7 us (-0.5 FS), and in six of the eight mismatch runs. The two mismatch runs that finish count a ones density of exactly 0.75, but they also show the OTA2 virtual ground climbing to 0.45 V, over the project's own 0.35 V row. An earlier run of the whole circuit at tt and +0.5 FS, with a first-cut phase generator, reached its 256 cycles with a ones density of exactly 0.75 and READY 13.66 us after PD fell. With the kit's MOS gate-current switch off, in a diagnostic copy of the model parameters and not in sign-off, both nominal tt runs finish with a ones-density error of 0. `doc/design_notes.rst` records what was tried.
 
 ## Tools
 
