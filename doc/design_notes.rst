@@ -29,7 +29,7 @@ Whole-circuit runs stop with timestep too small (open)
    These changes each failed or only moved the failure: a 100 Tohm shunt on every node, a larger gmin, more Newton iterations, tighter pivot tolerances, trapezoidal integration, DC references, an ideal capacitor in place of the MIM decoupling, 50 fF of pin wiring on CLK and PD, a smooth clock without breakpoints, the KLU solver, current tolerances of 100 pA and 1 nA, a looser and a tighter reltol, and plain resistors in place of every rsil. A maximum step of 25 ns let more 60 us runs through than 10, 50 or 100 ns, so the density deck uses it. The density rows stand in the pending list until the cause is found.
 
 OTA2 virtual ground climbs (open)
-   With Cd2 split into units resting on VREFP and VREFN, the DAC step carries no common mode. Yet in the two tt mismatch runs that finish (+0.5 FS, samples 2 and 3) the OTA2 virtual-ground common mode rises from 0.31 V after reset to 0.45 V and 0.44 V over the 256 cycles, past the project's own 0.35 V row. The charge injected by the NMOS top-plate switches of Int2 and the gate current at the virtual grounds are candidates that have not been checked. The row ``ota2_vg_cm_high`` stays pending.
+   With Cd2 split into units resting on VREFP and VREFN, the DAC step carries no common mode. Yet in the two tt mismatch runs that finish (+0.5 FS, samples 2 and 3) the OTA2 virtual-ground common mode rises from 0.31 V after reset to 0.45 V and 0.44 V over the 256 cycles, past the project's own 0.35 V row. The diagnostic runs with gate current switched off show the same climb (0.445 V and 0.444 V at tt), so gate current is not the cause. The charge injected by the NMOS top-plate switches of Int2 is a candidate that has not been checked. The row ``ota2_vg_cm_high`` stays pending.
 
 Bottom-plate phases raced the comparator
    The first phase generator put phi2d only a few gate delays after phi2, so the comparator's latch could still change while the first integrator's DAC switches were closed. For a moment the PMOS switch to VREFP and the NMOS switch to VREFN on one bottom plate are then both on. The comparator now evaluates from the CLK falling edge, and phi2d follows through two RC stages, so D is settled before any DAC switch closes.
