@@ -45,11 +45,12 @@ Every figure below comes from the schematic (no block is drawn yet) and from the
 | Power-down current (VDD, references and inputs) | <= 200 nA at ff_hot | | | 148.5 nA |
 | Active power | <= 150 uW at tt | 44.5 uW | | |
 | Clock generator leakage in power-down | <= 30 nA | 0.45 nA | 0.06 nA | 10.9 nA |
-| Ones-density error at +/-0.5 FS, 256 cycles | <= 0.01 (tt), 0.02 | not measured | see `signoff/pending` | see `signoff/pending` |
+| Ones-density error at +/-0.5 FS, 256 cycles | <= 0.01 (tt), 0.02 | not measured | 0.0039 and 0 | not measured |
+| Power-down release to READY | <= 15 us | not measured | 11.71 us | not measured |
 | Ones-density error, tt mismatch samples 2 and 3 at +0.5 FS | <= 0.02 | 0 and 0 | | |
 | Power-down release to READY, same two samples | <= 15 us | 11.71 us | | |
 
-The whole-circuit density runs stop in ngspice with `timestep too small` before their 256 cycles, at the typical corner after 128.9 us (+0.5 FS) and 137.7 us (-0.5 FS), and in six of the eight mismatch runs. The two mismatch runs that finish count a ones density of exactly 0.75, but they also show the OTA2 virtual ground climbing to 0.45 V, over the project's own 0.35 V row. An earlier run of the whole circuit at tt and +0.5 FS, with a first-cut phase generator, reached its 256 cycles with a ones density of exactly 0.75 and READY 13.66 us after PD fell. With the kit's MOS gate-current switch off, in a diagnostic copy of the model parameters and not in sign-off, both nominal tt runs finish with a ones-density error of 0. `doc/design_notes.rst` records what was tried.
+The whole-circuit density runs stop in ngspice with `timestep too small` before their 256 cycles, at the typical corner after 128.9 us (+0.5 FS) and 137.7 us (-0.5 FS), in six of the eight mismatch runs, and at ff_hot after 245.1 us and 201.2 us. Both runs at ss_cold finish. The two mismatch runs that finish count a ones density of exactly 0.75, but they also show the OTA2 virtual ground climbing to 0.45 V, over the project's own 0.35 V row. An earlier run of the whole circuit at tt and +0.5 FS, with a first-cut phase generator, reached its 256 cycles with a ones density of exactly 0.75 and READY 13.66 us after PD fell. With the kit's MOS gate-current switch off, in a diagnostic copy of the model parameters and not in sign-off, both nominal tt runs finish with a ones-density error of 0. `doc/design_notes.rst` records what was tried.
 
 ## Tools
 
