@@ -21,7 +21,7 @@ rclk clk_source clk 200
 * pin wiring
 cclk clk 0 50f
 
-* PD falls 10 ns after a CLK rising edge, the slowest phase for READY
+* PD falls 10 ns after a CLK rising edge
 vpd pd_source 0 pwl(0 0 0.5u {vdd} 1.01u {vdd} 1.015u 0)
 rpd pd_source pd 200
 cpd pd 0 50f
