@@ -15,14 +15,23 @@ rip inp_source vinp 1k
 vin inn_source 0 pwl(0 0 0.5u {0.55 - 0.25*input_fs})
 rin inn_source vinn 1k
 
-* bench clock, 512 kHz, 5 ns edges, through 200 ohm
-vclk clk_source 0 pulse(0 {vdd} 1u 5n 5n 971.5625n 1953.125n)
+* bench clock, 512 kHz, through 200 ohm
+* Each 5 ns edge is a linear ramp with a breakpoint every 0.5 ns, which bounds
+* the solver's step across it; with pulse edges the run stopped (timestep too small).
+vclk clk_source 0 pwl(0 0 1u 0 1.0005u {0.1*vdd} 1.001u {0.2*vdd} 1.0015u {0.3*vdd} 1.002u {0.4*vdd}
++ 1.0025u {0.5*vdd} 1.003u {0.6*vdd} 1.0035u {0.7*vdd} 1.004u {0.8*vdd} 1.0045u {0.9*vdd} 1.005u {vdd}
++ 1.9765625u {vdd} 1.9770625u {0.9*vdd} 1.9775625u {0.8*vdd} 1.9780625u {0.7*vdd} 1.9785625u {0.6*vdd}
++ 1.9790625u {0.5*vdd} 1.9795625u {0.4*vdd} 1.9800625u {0.3*vdd} 1.9805625u {0.2*vdd} 1.9810625u {0.1*vdd}
++ 1.9815625u 0 2.953125u 0) r=1u
 rclk clk_source clk 200
 * pin wiring
 cclk clk 0 50f
 
-* PD falls 10 ns after a CLK rising edge
-vpd pd_source 0 pwl(0 0 0.5u {vdd} 1.01u {vdd} 1.015u 0)
+* PD falls 10 ns after a CLK rising edge, the slowest phase for READY, since the
+* clock enable then waits for CLK to fall and the first edge for the next rise
+vpd pd_source 0 pwl(0 0 0.5u {vdd} 1.01u {vdd} 1.0105u {0.9*vdd} 1.011u {0.8*vdd} 1.0115u {0.7*vdd}
++ 1.012u {0.6*vdd} 1.0125u {0.5*vdd} 1.013u {0.4*vdd} 1.0135u {0.3*vdd} 1.014u {0.2*vdd}
++ 1.0145u {0.1*vdd} 1.015u 0)
 rpd pd_source pd 200
 cpd pd 0 50f
 
@@ -35,16 +44,16 @@ cready ready 0 10f
 * a 100 Tohm shunt on every node for the floating switch nodes, about 10 fA a node
 .option rshunt=1e14
 
-* READY within about 15 us, then 256 cycles
+* READY within about 10 us, then 256 cycles
 * 25 ns steps at most; with 100 ns the run stopped more often (timestep too small)
 .tran 5n 517u 0 25n uic
 
 .control
-save v(clk) v(pd) v(ready) v(dout) v(xdut.o1p) v(xdut.o1n) v(xdut.vg2p) v(xdut.vg2n)
+save v(clk) v(pd) v(ready) v(dout) v(xdut.run) v(xdut.int_rst) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.vg2p) v(xdut.vg2n)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata density.txt v(clk) v(pd) v(ready) v(dout) v(xdut.o1p) v(xdut.o1n) v(xdut.vg2p) v(xdut.vg2n)
+wrdata density.txt v(clk) v(pd) v(ready) v(dout) v(xdut.run) v(xdut.int_rst) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.vg2p) v(xdut.vg2n)
 quit
 .endc
 .end

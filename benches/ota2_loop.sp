@@ -12,7 +12,7 @@ xcvrn vrefn 0 cap_cmim w=100u l=133.3u
 * bias current, standing for the bias block
 iib ib 0 1u
 
-* static phase lines: phi1 high, phi2 low, reset off, enabled
+* static phase lines: phi1 high, phi2 low, preset and reset off, enabled
 vphi1 phi1_source 0 {vdd}
 rphi1 phi1_source phi1 200
 vphi1b phi1b_source 0 0
@@ -21,14 +21,14 @@ vphi2 phi2_source 0 0
 rphi2 phi2_source phi2 200
 vphi2b phi2b_source 0 {vdd}
 rphi2b phi2b_source phi2b 200
-vrst rst_source 0 0
-rrst rst_source rst 200
-vrstb rstb_source 0 {vdd}
-rrstb rstb_source rstb 200
+vpreset preset_source 0 0
+rpreset preset_source preset 200
+vzero zero_source 0 0
+rzero zero_source zero 200
 ven en_source 0 {vdd}
 ren en_source en 200
 
-xdut inp inn outp outn ib vrefp vrefn phi1 phi1b phi2 phi2b rst rstb en vdd 0 reslume_ota
+xdut inp inn outp outn ib vrefp vrefn phi1 phi1b phi2 phi2b preset zero en vdd 0 reslume_ota
 
 * loop break at the OTA inputs, Middlebrook voltage and current injection
 vtp inn jp dc 0 ac 0
@@ -74,7 +74,7 @@ cwon outn 0 300f
 * it by volts.
 * The CMFB control node gets the DC that the switching sample capacitors
 * give it, nb plus the output CM error. The clamp at 50 mV keeps the DC
-* solver from pulling it below VSS through the reset switch.
+* solver from pulling it below VSS through the preset switch.
 vvg vg_source 0 0.3
 lvgp vg_source vgp 1e12
 lvgn vg_source vgn 1e12
@@ -88,7 +88,7 @@ icmn 0 outn dc 0 ac 0
 cnb xdut.nb 0 1e-18
 
 * Start the operating point near the working one. The CMFB choke and the
-* reset switch also allow a latched solution with the outputs at VSS.
+* preset switch also allow a latched solution with the outputs at VSS.
 .nodeset v(xdut.vctrl)=0.45 v(xdut.nb)=0.45 v(outp)=0.55 v(outn)=0.55
 .nodeset v(xdut.x1)=0.35 v(xdut.x2)=0.35 v(xdut.tail)=0.75
 

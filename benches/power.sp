@@ -15,14 +15,27 @@ rip inp_source vinp 1k
 vin inn_source 0 pwl(0 0 0.5u 0.55)
 rin inn_source vinn 1k
 
-* bench clock, 512 kHz, 5 ns edges, through 200 ohm; it keeps running in power-down
-vclk clk_source 0 pulse(0 {vdd} 1u 5n 5n 971.5625n 1953.125n)
+* bench clock, 512 kHz, through 200 ohm
+* Each 5 ns edge is a linear ramp with a breakpoint every 0.5 ns, which bounds
+* the solver's step across it; with pulse edges the run stopped (timestep too small).
+* It keeps running in power-down.
+vclk clk_source 0 pwl(0 0 1u 0 1.0005u {0.1*vdd} 1.001u {0.2*vdd} 1.0015u {0.3*vdd} 1.002u {0.4*vdd}
++ 1.0025u {0.5*vdd} 1.003u {0.6*vdd} 1.0035u {0.7*vdd} 1.004u {0.8*vdd} 1.0045u {0.9*vdd} 1.005u {vdd}
++ 1.9765625u {vdd} 1.9770625u {0.9*vdd} 1.9775625u {0.8*vdd} 1.9780625u {0.7*vdd} 1.9785625u {0.6*vdd}
++ 1.9790625u {0.5*vdd} 1.9795625u {0.4*vdd} 1.9800625u {0.3*vdd} 1.9805625u {0.2*vdd} 1.9810625u {0.1*vdd}
++ 1.9815625u 0 2.953125u 0) r=1u
 rclk clk_source clk 200
 * pin wiring
 cclk clk 0 50f
 
 * wake, run, enter power-down from a running modulator, wake again
-vpd pd_source 0 pwl(0 0 0.5u {vdd} 1.01u {vdd} 1.015u 0 55.7u 0 55.705u {vdd} 90.854u {vdd} 90.859u 0)
+vpd pd_source 0 pwl(0 0 0.5u {vdd} 1.01u {vdd} 1.0105u {0.9*vdd} 1.011u {0.8*vdd} 1.0115u {0.7*vdd}
++ 1.012u {0.6*vdd} 1.0125u {0.5*vdd} 1.013u {0.4*vdd} 1.0135u {0.3*vdd} 1.014u {0.2*vdd}
++ 1.0145u {0.1*vdd} 1.015u 0 55.7u 0 55.7005u {0.1*vdd} 55.701u {0.2*vdd} 55.7015u {0.3*vdd}
++ 55.702u {0.4*vdd} 55.7025u {0.5*vdd} 55.703u {0.6*vdd} 55.7035u {0.7*vdd} 55.704u {0.8*vdd}
++ 55.7045u {0.9*vdd} 55.705u {vdd} 90.854u {vdd} 90.8545u {0.9*vdd} 90.855u {0.8*vdd}
++ 90.8555u {0.7*vdd} 90.856u {0.6*vdd} 90.8565u {0.5*vdd} 90.857u {0.4*vdd} 90.8575u {0.3*vdd}
++ 90.858u {0.2*vdd} 90.8585u {0.1*vdd} 90.859u 0)
 rpd pd_source pd 200
 cpd pd 0 50f
 

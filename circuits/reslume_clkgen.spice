@@ -12,11 +12,29 @@ xgn2 clkn pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xgp1 gs1 pd vdd vdd sg13_lv_pmos w=0.6u l=0.2u ng=1
 xgp2 clkn clk gs1 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 
-* clk_seq = nor(clkn, pd)
-xsn1 clk_seq clkn vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xsn2 clk_seq pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xsp1 ss1 pd vdd vdd sg13_lv_pmos w=0.6u l=0.2u ng=1
-xsp2 clk_seq clkn ss1 vdd sg13_lv_pmos w=0.6u l=0.2u ng=1
+* clock enable latch, en = aoi21(enb, clkhi, pd)
+* PD sets it off, and it releases only while CLK is low (clkhi low), so the
+* release of PD never makes a sequencer clock edge of its own. clkn is held
+* low in power-down, so no gate below toggles with the bench clock.
+xhn clkhi clkn vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xhp clkhi clkn vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+xln1 en pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xln2 en enb l1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xln3 l1 clkhi vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xlp1 l2 pd vdd vdd sg13_lv_pmos w=0.6u l=0.2u ng=1
+xlp2 en enb l2 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+xlp3 en clkhi l2 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+xen enb en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xep enb en vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+
+* clk_seq = and(clkhi, en), buffered for four flip-flop clock pins
+* The first edge after PD falls is the next CLK rising edge.
+xqn1 clk_seqn clkhi q1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xqn2 q1 en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xqp1 clk_seqn clkhi vdd vdd sg13_lv_pmos w=0.3u l=0.2u ng=1
+xqp2 clk_seqn en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xbn clk_seq clk_seqn vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+xbp clk_seq clk_seqn vdd vdd sg13_lv_pmos w=1.2u l=0.2u ng=1
 
 * phase requests, req1b = nand(clk_seq, run), req2b = nand(clkn, run)
 xr1n1 req1b clk_seq r1s vss sg13_lv_nmos w=0.3u l=0.13u ng=1

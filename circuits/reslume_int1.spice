@@ -1,5 +1,5 @@
 * First integrator: Cs1, Ci1, switches and DAC gating
-.subckt reslume_int1 vinp vinn vrefp vrefn d db phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db rst rstb vgp vgn outp outn vdd vss
+.subckt reslume_int1 vinp vinn vrefp vrefn d db phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db rst zero zerob preset presetb vgp vgn outp outn vdd vss
 
 * Cs1 = 2 pF (20 units of 8.11 um, one strip), kT/C at 70 C
 * top plate (PLUS) on the virtual-ground side, bottom plate driven
@@ -50,12 +50,17 @@ xg2p2 dacn_hb db vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 xg2in dacp_l dacn_hb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xg2ip dacp_l dacn_hb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 
-* reset: virtual grounds to VREFN, outputs shorted
+* reset: virtual grounds to VREFN, and with the phases running, outputs shorted
 * Ci1 then holds no differential charge and the working common-mode charge
 xrgp vgp rst vrefn vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xrgn vgn rst vrefn vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xron outp rst outn vss sg13_lv_nmos w=1u l=0.3u ng=1
-xrop outp rstb outn vdd sg13_lv_pmos w=2u l=0.3u ng=1
+xron outp zero outn vss sg13_lv_nmos w=1u l=0.3u ng=1
+xrop outp zerob outn vdd sg13_lv_pmos w=2u l=0.3u ng=1
+
+* preset: outputs on VREFP and VREFN, which gives the CMFB hold capacitors
+* their working charge; each carries only the current of the OTA's M7
+xpop outp presetb vrefp vdd sg13_lv_pmos w=2u l=0.13u ng=2
+xpon outn preset vrefn vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * estimated wire loads with the MIM bottom-plate parasitic, removed once drawn
 cwbp bp vss 60f

@@ -1,5 +1,5 @@
 * Second integrator: Cs2, Cd2, Ci2 and switches
-.subckt reslume_int2 inp inn vrefp vrefn d db phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db rst rstb vgp vgn outp outn vdd vss
+.subckt reslume_int2 inp inn vrefp vrefn d db phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db rst zero zerob preset presetb vgp vgn outp outn vdd vss
 
 * Cs2 = 0.4 pF (4 units), a2 = 0.25
 xcsp tp bp cap_cmim w=8.11u l=32.44u
@@ -32,17 +32,17 @@ xstn tn phi2 vrefn vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xsgp tp phi1 vgp vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xsgn tn phi1 vgn vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
-* Cd2 rest levels on phi2d
-xrap ap phi2db vrefp vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-xran an phi2db vrefp vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-xrbp bbp phi2d vrefn vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xrbn bbn phi2d vrefn vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-
-* DAC on phi1d: D = 1 moves p unit b up to VREFP and n unit a down to VREFN
-* a unit that stays at its rest level is left open, which moves no charge
-xdbp bbp dach_d vrefp vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-xdan an dacl_d vrefn vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+* Cd2 units, each driven in both phases
+* phi2d: a on VREFP, b on VREFN. phi1d: D = 1 puts both p units on VREFP and
+* both n units on VREFN, D = 0 the reverse. Every unit is on a reference in
+* both phases, so the units tie the virtual-ground common mode to VREFN.
+xrap ap ap_hb vrefp vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 xdap ap dacl_db vrefn vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xrbp bbp bp_l vrefn vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xdbp bbp dach_d vrefp vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+xran an an_hb vrefp vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+xdan an dacl_d vrefn vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xrbn bbn bn_l vrefn vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xdbn bbn dach_db vrefp vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 
 * DAC gating, minimum gates
@@ -61,11 +61,31 @@ xg2p2 dach_db db vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 xg2in dacl_db dach_db vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xg2ip dacl_db dach_db vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 
-* reset: virtual grounds to VREFN, outputs shorted
+* rest gating: ap_hb = nor(phi2d, dacl_d), bn_l its inverse, and
+* an_hb = nor(phi2d, dacl_db), bp_l its inverse
+xg3n1 ap_hb phi2d vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xg3n2 ap_hb dacl_d vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xg3p1 g3 phi2d vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+xg3p2 ap_hb dacl_d g3 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+xg3in bn_l ap_hb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xg3ip bn_l ap_hb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+xg4n1 an_hb phi2d vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xg4n2 an_hb dacl_db vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xg4p1 g4 phi2d vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+xg4p2 an_hb dacl_db g4 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+xg4in bp_l an_hb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xg4ip bp_l an_hb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+
+* reset: virtual grounds to VREFN, and with the phases running, outputs shorted
 xrgp vgp rst vrefn vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xrgn vgn rst vrefn vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xron outp rst outn vss sg13_lv_nmos w=1u l=0.3u ng=1
-xrop outp rstb outn vdd sg13_lv_pmos w=2u l=0.3u ng=1
+xron outp zero outn vss sg13_lv_nmos w=1u l=0.3u ng=1
+xrop outp zerob outn vdd sg13_lv_pmos w=2u l=0.3u ng=1
+
+* preset: outputs on VREFP and VREFN, which gives the CMFB hold capacitors
+* their working charge; each carries only the current of the OTA's M7
+xpop outp presetb vrefp vdd sg13_lv_pmos w=2u l=0.13u ng=2
+xpon outn preset vrefn vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * estimated wire loads with the MIM bottom-plate parasitic, removed once drawn
 cwbp bp vss 20f

@@ -1,5 +1,5 @@
 * Integrator OTA with switched-capacitor common-mode feedback
-.subckt reslume_ota inp inn outp outn ib vrefp vrefn phi1 phi1b phi2 phi2b rst rstb en vdd vss
+.subckt reslume_ota inp inn outp outn ib vrefp vrefn phi1 phi1b phi2 phi2b preset zero en vdd vss
 
 * bias input, 1 um fingers that every PMOS mirror repeats
 xmref ib ib vdd vdd sg13_lv_pmos w=2u l=1u ng=2
@@ -56,18 +56,25 @@ xsonp tsn phi1b outn vdd sg13_lv_pmos w=0.3u l=0.3u ng=1
 * control node near 0.5 V, L of 1 um for a low threshold, 67 kohm at ss_cold
 xsbc bcm phi1 vctrl vss sg13_lv_nmos w=0.3u l=1u ng=1
 
-* phi1 low, also in power-down and idle reset: sample capacitors on VREFP,
+* phi1 low, also in power-down and preset: sample capacitors on VREFP,
 * VREFN and nb, which is their working charge
 * PMOS at 0.80 V and NMOS at 0.30 V, minimum size
 xsrp tsp phi1 vrefp vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 xsrn tsn phi1b vrefn vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xsbb bcm phi1b nb vss sg13_lv_nmos w=0.3u l=1u ng=1
 
-* reset: control node held at nb, second stage as diodes so the outputs
-* stay defined without a reference, L of 1 um for a low threshold at 0.5 V
-xrc vctrl rst nb vss sg13_lv_nmos w=0.3u l=1u ng=1
-xrxp x1 rst outp vss sg13_lv_nmos w=0.3u l=1u ng=1
-xrxn x2 rst outn vss sg13_lv_nmos w=0.3u l=1u ng=1
+* preset, from PD falling until the phases start: control node on nb, and the
+* second stage off, so that the integrator's preset switches hold the outputs
+* on VREFP and VREFN with only the current of M7 through them. The hold
+* capacitors then take their working charge. L of 1 um for a low threshold.
+xpc vctrl preset nb vss sg13_lv_nmos w=0.3u l=1u ng=1
+xpxp x1 preset vss vss sg13_lv_nmos w=0.3u l=1u ng=1
+xpxn x2 preset vss vss sg13_lv_nmos w=0.3u l=1u ng=1
+
+* reset with the phases running: the integrator shorts the outputs and this
+* switch shorts the first-stage outputs, so the differential path is held
+* and the CMFB alone sets the common mode, with no diode-connected stage
+xzx x1 zero x2 vss sg13_lv_nmos w=0.3u l=1u ng=1
 
 * estimated wire loads, removed once drawn
 cwx1 x1 vss 10f

@@ -1,41 +1,39 @@
 // Power-up sequencer
 //
-// The sequencer brings the modulator out of power-down in a fixed order:
-// the bias is enabled as soon as pd falls, then the phase generator starts,
-// the integrators leave reset and ready rises. pd resets every flip-flop
-// asynchronously, and its release passes a two-stage synchroniser before a
-// three-bit Johnson count of clk rising edges steps through the outputs.
+// The sequencer brings the modulator out of power-down in a fixed order. The
+// bias is enabled as soon as pd falls, and the OTA outputs are preset until
+// the phase generator starts on the second clock edge. One period later the
+// integrators leave reset, and READY rises on the fourth edge. pd resets every
+// flip-flop asynchronously, so READY falls at once and any pd pulse restarts
+// the whole sequence.
 module reslume_sequencer (
     input  logic clk,
     input  logic pd,
     output logic bias_en,
+    output logic preset,
+    output logic presetb,
     output logic run,
     output logic int_rst,
-    output logic int_rstb,
+    output logic zero,
+    output logic zerob,
     output logic ready
 );
 
-    logic [1:0] sync;
-    logic [2:0] phase;
+    // stage[0] only resynchronises the reset release
+    logic [3:0] stage;
 
-    // reset release
     always_ff @(posedge clk or posedge pd) begin
-        if (pd) sync <= 2'b00;
-        else    sync <= {sync[0], 1'b1};
+        if (pd) stage <= 4'b0000;
+        else    stage <= {stage[2:0], 1'b1};
     end
 
-    // Johnson count 000, 001, 011, 111, 110, 100, held at 100
-    // The phase stays 000 until sync[1] rises, so only bit 0 needs the gate.
-    always_ff @(posedge clk or posedge pd) begin
-        if (pd) phase <= 3'b000;
-        else    phase <= {phase[2] | phase[1], phase[0], sync[1] & ~phase[2]};
-    end
-
-    // outputs at counts 3, 4 and 5
-    assign bias_en  = ~pd;
-    assign run      = phase[2];
-    assign int_rstb = phase[2] & ~phase[0];
-    assign int_rst  = ~int_rstb;
-    assign ready    = phase[2] & ~phase[1];
+    assign bias_en = ~pd;
+    assign run     = stage[1];
+    assign preset  = ~pd & ~stage[1];
+    assign presetb = ~preset;
+    assign int_rst = ~stage[2];
+    assign zero    = stage[1] & ~stage[2];
+    assign zerob   = ~zero;
+    assign ready   = stage[3];
 
 endmodule

@@ -1,14 +1,21 @@
-"""Ones density and wake time of a density run, from its wrdata table."""
+"""Ones density, wake time and power-up sequence of a density run, from its wrdata table."""
 
 import argparse
 import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from waveforms import WaveformError, crossings, first_crossing, read_table, report, setting, value_at
+from waveforms import (WaveformError, crossings, first_crossing, read_table, report, sequence_figures, setting,
+                       value_at)
 
 CYCLES = 256
-COLUMNS = ["v(clk)", "v(pd)", "v(ready)", "v(dout)", "v(xdut.o1p)", "v(xdut.o1n)", "v(xdut.vg2p)", "v(xdut.vg2n)"]
+COLUMNS = ["v(clk)", "v(pd)", "v(ready)", "v(dout)", "v(xdut.run)", "v(xdut.int_rst)",
+           "v(xdut.o1p)", "v(xdut.o1n)", "v(xdut.o2p)", "v(xdut.o2n)", "v(xdut.vg2p)", "v(xdut.vg2n)"]
+
+
+def common_mode(table, positive, negative, moment):
+    time = table["time"]
+    return 0.5 * (value_at(time, table[positive], moment) + value_at(time, table[negative], moment))
 
 
 def density_figures(table, vdd, input_fs, cycles=CYCLES):
@@ -16,27 +23,35 @@ def density_figures(table, vdd, input_fs, cycles=CYCLES):
     half = vdd / 2
 
     pd_release = first_crossing(time, table["v(pd)"], half, rising=False, what="PD")
-    ready = first_crossing(time, table["v(ready)"], half, rising=True, start=pd_release, what="READY")
+    sequence = sequence_figures(table, vdd, pd_release)
+    ready = sequence["ready"]
 
     # DOUT changes after CLK falls, so it is read on the rising edges after READY
     edges = crossings(time, table["v(clk)"], half, rising=True, start=ready)
     if len(edges) < cycles:
         raise WaveformError(f"only {len(edges)} CLK rising edges after READY, {cycles} needed")
-    samples = [value_at(time, table["v(dout)"], edge) for edge in edges[:cycles]]
+    edges = edges[:cycles]
+    samples = [value_at(time, table["v(dout)"], edge) for edge in edges]
     ones = sum(1 for sample in samples if sample > half)
     undecided = sum(1 for sample in samples if 0.2 * vdd < sample < 0.8 * vdd)
 
-    # OTA2 virtual-ground common mode at the same edges, where it holds
-    vg2_cm = [0.5 * (value_at(time, table["v(xdut.vg2p)"], edge) + value_at(time, table["v(xdut.vg2n)"], edge))
-              for edge in edges[:cycles]]
+    # OTA2 virtual-ground common mode at the end of each phase: phi2 ends as
+    # CLK rises, phi1 as it falls
+    falling = [edge for edge in crossings(time, table["v(clk)"], half, rising=False, start=ready)
+               if edge < edges[-1]]
+    vg2_cm = [common_mode(table, "v(xdut.vg2p)", "v(xdut.vg2n)", edge) for edge in edges + falling]
 
     density = ones / cycles
-    o1_cm = 0.5 * (value_at(time, table["v(xdut.o1p)"], ready) + value_at(time, table["v(xdut.o1n)"], ready))
+    release = sequence["reset_release"]
     return {
         "ones_density": density,
         "ones_error": abs(density - (1 + input_fs) / 2),
         "wake_us": (ready - pd_release) * 1e6,
-        "o1_cm_at_ready": o1_cm,
+        "sequence_skips": sequence["skips"],
+        "run_delay_us": (sequence["run"] - pd_release) * 1e6,
+        "o1_cm_at_release": common_mode(table, "v(xdut.o1p)", "v(xdut.o1n)", release),
+        "o2_cm_at_release": common_mode(table, "v(xdut.o2p)", "v(xdut.o2n)", release),
+        "o1_cm_at_ready": common_mode(table, "v(xdut.o1p)", "v(xdut.o1n)", ready),
         "undecided_samples": undecided,
         "vg2_cm_max": max(vg2_cm),
         "vg2_cm_min": min(vg2_cm),
@@ -58,6 +73,7 @@ def main():
         print(f"density_figures: no usable setting for {error}", file=sys.stderr)
         return 2
     return report("density_figures", lambda: density_figures(read_table(table_path, COLUMNS), vdd, input_fs))
+
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -15,7 +15,7 @@ read_liberty -lib $liberty
 read_slang rtl/reslume_sequencer.sv
 hierarchy -check -top reslume_sequencer
 
-# The Johnson count is written out by hand, so keep FSM recoding away from it.
+# The stage register is a plain shift chain, so keep FSM recoding away from it.
 synth -top reslume_sequencer -flatten -nofsm
 dfflibmap -liberty $liberty {*}$dont_use
 opt_merge

@@ -105,6 +105,31 @@ def mean_between(time, values, start, stop):
     return area / (stop - start)
 
 
+def sequence_figures(table, vdd, release):
+    """Power-up steps after a PD release: phases start, integrator reset release, READY.
+
+    The phases must start at least half a period after PD falls, and the reset
+    release and READY must each follow one whole period (within a tenth) after
+    the step before. Each step out of place counts as a skip.
+    """
+    time = table["time"]
+    half = vdd / 2
+    run = first_crossing(time, table["v(xdut.run)"], half, rising=True, start=release, what="run")
+    reset_release = first_crossing(time, table["v(xdut.int_rst)"], half, rising=False, start=release,
+                                   what="integrator reset")
+    ready = first_crossing(time, table["v(ready)"], half, rising=True, start=release, what="READY")
+
+    edges = crossings(time, table["v(clk)"], half, rising=True, start=release)
+    if len(edges) < 2:
+        raise WaveformError("fewer than two CLK rising edges after the PD release")
+    period = edges[1] - edges[0]
+
+    skips = int(run - release < period / 2)
+    for earlier, later in ((run, reset_release), (reset_release, ready)):
+        skips += int(abs(later - earlier - period) > period / 10)
+    return {"run": run, "reset_release": reset_release, "ready": ready, "skips": skips}
+
+
 def setting(value, variable):
     """A value given on the command line, or else the one signoff sets in the environment."""
     return value if value is not None else float(os.environ[variable])

@@ -44,9 +44,15 @@ def rising_edge(k):
 
 # density
 
-def density_table(tmp_path, bits, ready_at, return_to_zero=False):
-    """DOUT holds bit k through rising edge k after READY; edge 0 is the first after READY."""
+def density_table(tmp_path, bits, ready_at, return_to_zero=False, run_at=None, release_at=None, vg2_slope=0.1):
+    """DOUT holds bit k through rising edge k after READY; edge 0 is the first after READY.
+
+    The phases start two periods and the integrator reset ends one period
+    before READY, unless run_at or release_at say otherwise.
+    """
     first = math.ceil((ready_at - FIRST_RISE) / PERIOD)
+    run_at = ready_at - 2 * PERIOD if run_at is None else run_at
+    release_at = ready_at - PERIOD if release_at is None else release_at
 
     def dout(t):
         k = round((t - FIRST_RISE) / PERIOD) - first
@@ -62,10 +68,15 @@ def density_table(tmp_path, bits, ready_at, return_to_zero=False):
         "v(pd)": lambda t: step(t, 1.01e-6, VDD, 0.0),
         "v(ready)": lambda t: step(t, ready_at, 0.0, VDD),
         "v(dout)": dout,
-        "v(xdut.o1p)": lambda t: 0.6,
-        "v(xdut.o1n)": lambda t: 0.5,
-        "v(xdut.vg2p)": lambda t: 0.30 + 0.1 * t / 1e-3,
-        "v(xdut.vg2n)": lambda t: 0.32 + 0.1 * t / 1e-3,
+        "v(xdut.run)": lambda t: step(t, run_at, 0.0, VDD),
+        "v(xdut.int_rst)": lambda t: step(t, release_at, VDD, 0.0),
+        # OTA1 output common mode 0.52 V until the release, then 0.55 V
+        "v(xdut.o1p)": lambda t: step(t, release_at, 0.57, 0.60),
+        "v(xdut.o1n)": lambda t: step(t, release_at, 0.47, 0.50),
+        "v(xdut.o2p)": lambda t: step(t, release_at, 0.56, 0.60),
+        "v(xdut.o2n)": lambda t: step(t, release_at, 0.56, 0.40),
+        "v(xdut.vg2p)": lambda t: 0.30 + vg2_slope * t / 1e-3,
+        "v(xdut.vg2n)": lambda t: 0.32 + vg2_slope * t / 1e-3,
     }
     path = tmp_path / "density.txt"
     write_table(path, DENSITY_COLUMNS, signals, rising_edge(first + len(bits)) + PERIOD / 4)
@@ -73,17 +84,71 @@ def density_table(tmp_path, bits, ready_at, return_to_zero=False):
 
 
 def test_density_three_quarters_at_half_scale(tmp_path):
-    table = density_table(tmp_path, [1, 1, 1, 0] * 64, ready_at=14.0e-6)
+    ready_at = 14.0e-6
+    table = density_table(tmp_path, [1, 1, 1, 0] * 64, ready_at=ready_at)
     figures = density_figures(table, VDD, 0.5)
     assert figures["ones_density"] == pytest.approx(0.75)
     assert figures["ones_error"] == pytest.approx(0.0, abs=1e-12)
     assert figures["wake_us"] == pytest.approx(12.99, abs=0.03)
+    assert figures["run_delay_us"] == pytest.approx(12.99 - 2 * PERIOD * 1e6, abs=0.03)
+    assert figures["sequence_skips"] == 0
     assert figures["o1_cm_at_ready"] == pytest.approx(0.55)
     assert figures["undecided_samples"] == 0
-    # the common mode climbs 0.1 V a millisecond from 0.31 V, read from the first to the last edge
-    first_edge = rising_edge(math.ceil((14.0e-6 - FIRST_RISE) / PERIOD))
-    assert figures["vg2_cm_min"] == pytest.approx(0.31 + 100 * first_edge, abs=1e-6)
-    assert figures["vg2_cm_max"] == pytest.approx(0.31 + 100 * (first_edge + 255 * PERIOD), abs=1e-6)
+
+
+def test_density_common_modes_at_release(tmp_path):
+    # the step lands on the release itself, so the record's sample there is half way
+    table = density_table(tmp_path, [1, 0] * 128, ready_at=14.0e-6, release_at=14.0e-6 - PERIOD + STEP / 2)
+    figures = density_figures(table, VDD, 0.0)
+    assert figures["o1_cm_at_release"] == pytest.approx(0.535, abs=1e-6)
+    assert figures["o2_cm_at_release"] == pytest.approx(0.53, abs=1e-6)
+
+
+@pytest.mark.parametrize("slope", [0.1, -0.1])
+def test_density_vg2_extremes(tmp_path, slope):
+    # the common mode moves 0.1 V a millisecond from 0.31 V, read at every phase end after READY
+    ready_at = 14.0e-6
+    table = density_table(tmp_path, [1, 1, 1, 0] * 64, ready_at=ready_at, vg2_slope=slope)
+    figures = density_figures(table, VDD, 0.5)
+    first_edge = rising_edge(math.ceil((ready_at - FIRST_RISE) / PERIOD))
+    last_edge = first_edge + 255 * PERIOD
+    high, low = (last_edge, first_edge) if slope > 0 else (first_edge, last_edge)
+    assert figures["vg2_cm_max"] == pytest.approx(0.31 + slope * 1e3 * high, abs=1e-6)
+    assert figures["vg2_cm_min"] == pytest.approx(0.31 + slope * 1e3 * low, abs=1e-6)
+
+
+def test_density_vg2_read_at_phi1_end(tmp_path):
+    # a 0.1 V bump around every CLK falling edge only, which readings at the rising edges miss
+    table = density_table(tmp_path, [1, 0] * 128, ready_at=14.0e-6, vg2_slope=0.0)
+
+    def bump(t):
+        phase = (t - FIRST_RISE) % PERIOD
+        return 0.1 if abs(phase - PERIOD / 2) < PERIOD / 8 else 0.0
+
+    table["v(xdut.vg2p)"] = [v + bump(t) for t, v in zip(table["time"], table["v(xdut.vg2p)"])]
+    figures = density_figures(table, VDD, 0.0)
+    assert figures["vg2_cm_max"] == pytest.approx(0.36, abs=1e-6)
+    assert figures["vg2_cm_min"] == pytest.approx(0.31, abs=1e-6)
+
+
+def test_density_sequence_release_with_ready(tmp_path):
+    table = density_table(tmp_path, [1, 0] * 128, ready_at=14.0e-6, release_at=14.0e-6)
+    assert density_figures(table, VDD, 0.0)["sequence_skips"] == 2
+
+
+def test_density_sequence_early_phases(tmp_path):
+    # phases started 0.2 us after PD falls, less than half a period
+    table = density_table(tmp_path, [1, 0] * 128, ready_at=14.0e-6, run_at=1.21e-6)
+    figures = density_figures(table, VDD, 0.0)
+    # run to release is then also far from one period
+    assert figures["sequence_skips"] == 2
+
+
+def test_density_sequence_without_release(tmp_path):
+    table = density_table(tmp_path, [1, 0] * 128, ready_at=14.0e-6)
+    table["v(xdut.int_rst)"] = [VDD] * len(table["time"])
+    with pytest.raises(WaveformError, match="integrator reset"):
+        density_figures(table, VDD, 0.0)
 
 
 def test_density_error_sign_of_input(tmp_path):
