@@ -64,12 +64,18 @@ xsrn tsn phi1b vrefn vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xsbb bcm phi1b nb vss sg13_lv_nmos w=0.3u l=1u ng=1
 
 * preset, from PD falling until the phases start: control node on nb, and the
-* second stage off, so that the integrator's preset switches hold the outputs
-* on VREFP and VREFN with only the current of M7 through them. The hold
-* capacitors then take their working charge. L of 1 um for a low threshold.
+* first-stage outputs on a replica of the second stage's gate, so that M6
+* carries the current of M7 while the integrator's preset switches hold the
+* outputs on VREFP and VREFN. The switches then carry almost no current, the
+* hold capacitors take their working charge, and the second stage starts at
+* its working point. With the first-stage outputs pulled to VSS instead, the
+* output common mode ran 0.22 V high for half a period after the preset.
 xpc vctrl preset nb vss sg13_lv_nmos w=0.3u l=1u ng=1
-xpxp x1 preset vss vss sg13_lv_nmos w=0.3u l=1u ng=1
-xpxn x2 preset vss vss sg13_lv_nmos w=0.3u l=1u ng=1
+xpxp x1 preset xr vss sg13_lv_nmos w=0.3u l=1u ng=1
+xpxn x2 preset xr vss sg13_lv_nmos w=0.3u l=1u ng=1
+* replica at a third of M6 and M7, the current density of M6
+xm6r xr xr vss vss sg13_lv_nmos w=1u l=3u ng=1
+xm7r xr ib vdd vdd sg13_lv_pmos w=2u l=1u ng=2
 
 * reset with the phases running: the integrator shorts the outputs and this
 * switch shorts the first-stage outputs, so the differential path is held

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and were given only the requirements and the plan. They worked concrete cases by hand and with difference-equation runs of the loop. A second reading of the plan and the specification added cases R2-1 to R2-4, which were then checked against the circuits. The table keeps the failing case, its severity, the fix and the run of this project that covers it.
+The plan was reviewed before design work by reviewers who had no part in it and were given only the requirements and the plan. They worked concrete cases by hand and with difference-equation runs of the loop. A second reading of the plan and the specification added cases R2-1 to R2-4, which were then checked against the circuits. The first whole circuit was reviewed from its netlists, benches and waveforms, which gave RV-1 to RV-7. The table keeps the failing case, its severity, the fix and the run of this project that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -15,7 +15,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - DR-1
      - Power-down at ff_hot with the bench clock running. Kit flip-flops, clocked synchroniser flops, crowbar current in the CLK input gate and an unswitched clock generator add up to 300 to 400 nA against 200 nA.
      - serious
-     - CLK enters a NOR gate with PD, the sequencer has five flip-flops reset by PD, every analog branch is cut from VDD by a PMOS of L >= 0.5 um or has its mirror gate pulled off, and every phase line is driven to its off level in power-down.
+     - CLK enters a NOR gate with PD, the sequencer has four flip-flops reset by PD, every analog branch is cut from VDD by a PMOS of L >= 0.5 um or has its mirror gate pulled off, and every phase line is driven to its off level in power-down.
      - ``pd_current`` row (power bench at ff_hot, clock running, entered from a running modulator)
    * - DR-2
      - Power-down current read before any comparator decision. A latch left at mid-rail by the operating point draws 50 to 200 uA.
@@ -26,16 +26,16 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - A PD pulse of 1 us between two CLK rising edges is not seen by a synchroniser, so READY stays high over wrong bits.
      - serious
      - PD resets the sequencer asynchronously. READY falls with PD and the whole sequence restarts.
-     - Pending: sequencer bench case with a short PD pulse, and a transistor run with a 1 us PD pulse after READY
+     - Own rows ``ready_fall_at_pd`` and ``wake_after_pulse`` (restart bench, a 1 us PD pulse after READY, every corner); pending: the sequencer bench case with a short PD pulse
    * - DR-4
      - After a long power-down the SC CMFB capacitors drift, and OTA1's output common mode is 0.13 to 0.17 V off at READY.
      - minor
-     - While the integrators are in reset, the CMFB control node and sample capacitors are held at their working charge. The phases start four periods after the bias.
-     - ``ones_error`` rows at every corner; the density bench prints ``o1_cm_at_ready``
+     - After PD falls and until the phases start, the CMFB sample and hold capacitors are preset to their working charge with the bias running (RV-5).
+     - ``ones_error`` rows at every corner; own rows ``ota1_cm_at_release`` and ``ota2_cm_at_release``; the density bench prints ``o1_cm_at_ready``
    * - DR-5
      - Loop benches held in phase 2 have no DC path at the virtual grounds or the CMFB control node, and a resistor across Ci1 puts the virtual ground at 0.55 V, where the PMOS pair has no headroom.
      - serious
-     - DC is set through 1 Tohm paths from bench sources at the working levels, and the bench checks the operating point before it measures.
+     - DC is set from bench sources at the working levels through 1e12 H chokes, since gate tunnelling through 1 Tohm would move the virtual grounds by volts, and the bench checks the operating point before it measures.
      - ``ota1_loop`` and ``ota2_loop`` benches (they print ``vg_cm`` and ``out_cm``)
    * - DR-6
      - The second integrator samples OTA1 while it integrates, so with a single capacitor in Int2 the NTF is not (1-z^-1)^2.
@@ -45,7 +45,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - DR-7
      - About 800 devices and 600 time points per cycle give 19 to 32 minutes per 256-cycle input, past the bench and CI time limits.
      - serious
-     - At most 500 devices, single RC delays, at most six flip-flops, one run for each input, four mismatch samples and no planted fault on a whole-circuit row.
+     - At most 500 devices, single RC delays, at most four flip-flops, one run for each input, four mismatch samples and no planted fault on a whole-circuit row.
      - CPU time of the density bench at tt, in the design notes; CI wall time
    * - DR-8
      - The quantization noise at -6 dBFS is 1.2e-10 V^2 in a difference-equation run, so the peak SNDR is about 81 dB, not 82 dB.
@@ -60,7 +60,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - R2-2
      - Presetting the CMFB hold capacitors from VREFP and VREFN in power-down ties the OTA outputs to the references, and the off second-stage NMOS is then the only device between a reference and VSS. The row read only VDD.
      - serious
-     - ``pd_current_na`` is the current into VDD plus the magnitudes of the currents into VREFP, VREFN, VINP and VINN. The OTA outputs are never tied to the references, and the CMFB is preset while the integrators are in reset.
+     - ``pd_current_na`` is the current into VDD plus the magnitudes of the currents into VREFP, VREFN, VINP and VINN. The OTA outputs are tied to the references only in the preset after PD falls, with the bias running, and every preset switch is open in power-down.
      - ``pd_current`` row, and the own row ``pd_reference_current`` (at most 20 nA from the references at ff_hot)
    * - R2-3
      - Clamps that pull active-low phase lines to VDD in power-down back-feed a switched-off clock rail through the drivers, and a stopped non-overlap generator fights the clamp on one line.
@@ -72,5 +72,40 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - serious
      - ``ota2_loop`` is held in phi1, with Cs2 and Cd2 on the virtual ground and the comparator as load. ``ota1_loop`` stays in phi2.
      - ``ota2_phase_margin`` and ``ota2_cm_phase_margin`` rows
+   * - RV-1
+     - Whole-circuit transients stopped with timestep too small 2 to 3 ns into a CLK edge, at about one stop per 100 us at tt, in 10 of 14 density runs.
+     - serious
+     - Every 5 ns bench edge (CLK, PD) is a linear PWL ramp with a breakpoint every 0.5 ns, repeated each period. Source impedance, pin wiring and edge time are unchanged.
+     - Every density, power and restart run reaches its end; a stop is an error of its row
+   * - RV-2
+     - The OTA2 virtual-ground common mode climbed to 0.44 V at tt, because the outputs sat at 0.36 to 0.46 V in reset with the second stage diode-connected, and only the moving Cd2 unit pulled the common mode back in phi1.
+     - serious
+     - The CMFB holds the shorted outputs at 0.55 V in reset, and each Cd2 unit sits on a reference in both phases.
+     - Own rows ``ota2_vg_cm_high`` and ``ota2_vg_cm_low`` (read at the end of both phases)
+   * - RV-3
+     - The loop benches copied the integrator devices by hand and had drifted from the circuits.
+     - minor
+     - The loop benches instantiate ``reslume_int1`` and ``reslume_int2`` with static phase levels and break the loop between the virtual-ground port and the OTA input.
+     - ``ota1_loop`` and ``ota2_loop`` rows
+   * - RV-4
+     - One density run took 18.5 CPU-min at tt against 12, and CI took 46 minutes.
+     - serious
+     - The sequencer has four flip-flops, and the CPU time is measured again with the ramped edges.
+     - CPU time of the density bench at tt, in the design notes; pending row ``density_cpu_budget`` while it misses
+   * - RV-5
+     - A CMFB preset while the integrators are in reset senses nothing, so the outputs sit at their open-loop level, and a preset made in power-down uses a bias that is off.
+     - serious
+     - From PD falling until the phases start, the OTA outputs are held on VREFP and VREFN with the second stage off, the control node on nb and the sample capacitors on VREFP, VREFN and nb, so both capacitor pairs take their working charge from the running bias. Then, for one period with the phases running, the outputs and the first-stage outputs are shorted while the CMFB sets the common mode.
+     - Own rows ``ota1_cm_at_release`` and ``ota2_cm_at_release`` (0.55 V within 30 mV at the reset release, every corner)
+   * - RV-6
+     - The plan's CPU arithmetic gave 8 CPU-min where 500 devices give 12.8.
+     - serious
+     - Budget restated as 12 CPU-min per input; the sequencer is cut to four flip-flops first.
+     - As RV-4
+   * - RV-7
+     - With PD released while CLK was high, the clock gate made a sequencer edge at the release itself, and the count depended on picoseconds.
+     - serious
+     - A latch that PD sets off and that releases only while CLK is low gates the sequencer clock, which is buffered into the flip-flops. The first edge after PD falls is the next CLK rising edge.
+     - Own rows ``sequence_skips`` (density bench, PD released while CLK is high) and ``sequence_skips_edge`` (restart bench, PD released just before a CLK rising edge); ``clkgen`` bench
 
 Cases worked in the review that showed no fault: overload to 1.2 of full scale recovers within 64 cycles in a difference-equation run with clipped integrators, comparator metastability leaves e^-48 of the input after 225 ns, the reset residual costs at most 0.003 of density, and mid-rail transmission gates of L >= 0.3 um stay within 5 to 10 kohm at ss_cold.

@@ -9,6 +9,10 @@ from waveforms import (WaveformError, crossings, first_crossing, read_table, rep
                        value_at)
 
 CYCLES = 256
+OUTPUT_CM = 0.55
+# the reset release follows a CLK rising edge by a few ns, so the held common
+# mode is read this long before it
+BEFORE_RELEASE = 50e-9
 COLUMNS = ["v(clk)", "v(pd)", "v(ready)", "v(dout)", "v(xdut.run)", "v(xdut.int_rst)",
            "v(xdut.o1p)", "v(xdut.o1n)", "v(xdut.o2p)", "v(xdut.o2n)", "v(xdut.vg2p)", "v(xdut.vg2n)"]
 
@@ -16,6 +20,14 @@ COLUMNS = ["v(clk)", "v(pd)", "v(ready)", "v(dout)", "v(xdut.run)", "v(xdut.int_
 def common_mode(table, positive, negative, moment):
     time = table["time"]
     return 0.5 * (value_at(time, table[positive], moment) + value_at(time, table[negative], moment))
+
+
+def cm_error_before(table, positive, negative, stop, length):
+    """Largest distance of the common mode from 0.55 V over the window that ends at stop."""
+    time = table["time"]
+    start = stop - length
+    moments = [start] + [t for t in time if start < t < stop] + [stop]
+    return max(abs(common_mode(table, positive, negative, moment) - OUTPUT_CM) for moment in moments)
 
 
 def density_figures(table, vdd, input_fs, cycles=CYCLES):
@@ -42,15 +54,19 @@ def density_figures(table, vdd, input_fs, cycles=CYCLES):
     vg2_cm = [common_mode(table, "v(xdut.vg2p)", "v(xdut.vg2n)", edge) for edge in edges + falling]
 
     density = ones / cycles
-    release = sequence["reset_release"]
+    # the CMFB must hold the shorted outputs for the whole period before the release
+    held = sequence["reset_release"] - BEFORE_RELEASE
+    period = edges[1] - edges[0]
     return {
         "ones_density": density,
         "ones_error": abs(density - (1 + input_fs) / 2),
         "wake_us": (ready - pd_release) * 1e6,
         "sequence_skips": sequence["skips"],
         "run_delay_us": (sequence["run"] - pd_release) * 1e6,
-        "o1_cm_at_release": common_mode(table, "v(xdut.o1p)", "v(xdut.o1n)", release),
-        "o2_cm_at_release": common_mode(table, "v(xdut.o2p)", "v(xdut.o2n)", release),
+        "o1_cm_at_release": common_mode(table, "v(xdut.o1p)", "v(xdut.o1n)", held),
+        "o2_cm_at_release": common_mode(table, "v(xdut.o2p)", "v(xdut.o2n)", held),
+        "o1_cm_reset_error": cm_error_before(table, "v(xdut.o1p)", "v(xdut.o1n)", held, period),
+        "o2_cm_reset_error": cm_error_before(table, "v(xdut.o2p)", "v(xdut.o2n)", held, period),
         "o1_cm_at_ready": common_mode(table, "v(xdut.o1p)", "v(xdut.o1n)", ready),
         "undecided_samples": undecided,
         "vg2_cm_max": max(vg2_cm),

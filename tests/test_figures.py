@@ -10,6 +10,7 @@ sys.path.insert(0, os.path.join(ROOT, "scripts"))
 
 from density_figures import COLUMNS as DENSITY_COLUMNS, density_figures
 from power_figures import COLUMNS as POWER_COLUMNS, power_figures
+from restart_figures import COLUMNS as RESTART_COLUMNS, restart_figures
 from waveforms import WaveformError, mean_between, read_table
 
 VDD = 1.2
@@ -97,11 +98,34 @@ def test_density_three_quarters_at_half_scale(tmp_path):
 
 
 def test_density_common_modes_at_release(tmp_path):
-    # the step lands on the release itself, so the record's sample there is half way
-    table = density_table(tmp_path, [1, 0] * 128, ready_at=14.0e-6, release_at=14.0e-6 - PERIOD + STEP / 2)
+    # 0.52 V and 0.56 V while held, other values from the release on
+    table = density_table(tmp_path, [1, 0] * 128, ready_at=14.0e-6)
     figures = density_figures(table, VDD, 0.0)
-    assert figures["o1_cm_at_release"] == pytest.approx(0.535, abs=1e-6)
-    assert figures["o2_cm_at_release"] == pytest.approx(0.53, abs=1e-6)
+    assert figures["o1_cm_at_release"] == pytest.approx(0.52, abs=1e-6)
+    assert figures["o2_cm_at_release"] == pytest.approx(0.56, abs=1e-6)
+    assert figures["o1_cm_reset_error"] == pytest.approx(0.03, abs=1e-6)
+    assert figures["o2_cm_reset_error"] == pytest.approx(0.01, abs=1e-6)
+
+
+@pytest.mark.parametrize("excursion", [0.08, -0.05])
+def test_density_common_mode_error_in_reset(tmp_path, excursion):
+    # an excursion of the OTA1 output common mode early in the last period of reset
+    release = 14.0e-6 - PERIOD
+    table = density_table(tmp_path, [1, 0] * 128, ready_at=14.0e-6)
+    bump = (release - 0.9 * PERIOD, release - 0.8 * PERIOD)
+    for name in ("v(xdut.o1p)", "v(xdut.o1n)"):
+        table[name] = [v + (excursion if bump[0] <= t < bump[1] else 0.0) for t, v in zip(table["time"], table[name])]
+    figures = density_figures(table, VDD, 0.0)
+    assert figures["o1_cm_reset_error"] == pytest.approx(abs(-0.03 + excursion), abs=1e-6)
+    assert figures["o2_cm_reset_error"] == pytest.approx(0.01, abs=1e-6)
+
+
+def test_density_common_mode_error_before_window(tmp_path):
+    # an excursion more than a period before the release is not counted
+    release = 14.0e-6 - PERIOD
+    table = density_table(tmp_path, [1, 0] * 128, ready_at=14.0e-6)
+    table["v(xdut.o1p)"] = [v + (0.2 if t < release - 1.2 * PERIOD else 0.0) for t, v in zip(table["time"], table["v(xdut.o1p)"])]
+    assert density_figures(table, VDD, 0.0)["o1_cm_reset_error"] == pytest.approx(0.03, abs=1e-6)
 
 
 @pytest.mark.parametrize("slope", [0.1, -0.1])
@@ -308,3 +332,72 @@ def test_command_fails_without_input_setting(tmp_path):
         [sys.executable, os.path.join(ROOT, "scripts", "density_figures.py"), str(tmp_path / "absent.txt")],
         capture_output=True, text=True, env=environment)
     assert result.returncode == 2
+
+
+# restart
+
+PULSE = (25.388e-6, 26.383e-6)
+
+
+def restart_table(tmp_path, ready_on=18.0e-6, ready_fall_delay=100e-9, restart_edges=(1, 2, 3)):
+    """Power-on READY at ready_on, a PD pulse, then run, reset release and READY on the
+    given CLK rising edges after the pulse (edge 0 is the first after PD falls)."""
+    after = [rising_edge(k) for k in range(30) if rising_edge(k) > PULSE[1]]
+    run_at, release_at, ready_at = (after[k] for k in restart_edges)
+
+    def ready(t):
+        if t < ready_on:
+            return 0.0
+        if t < PULSE[0] + ready_fall_delay:
+            return VDD
+        return VDD if t >= ready_at else 0.0
+
+    signals = {
+        "v(vdd)": lambda t: VDD * min(1.0, t / 10e-6),
+        "v(clk)": clock,
+        "v(pd)": lambda t: VDD if PULSE[0] <= t < PULSE[1] else 0.0,
+        "v(ready)": ready,
+        "v(xdut.run)": lambda t: 0.0 if PULSE[0] <= t < run_at else VDD,
+        "v(xdut.int_rst)": lambda t: VDD if PULSE[0] <= t < release_at else 0.0,
+        "v(xdut.o1p)": lambda t: 0.62,
+        "v(xdut.o1n)": lambda t: 0.50,
+    }
+    path = tmp_path / "restart.txt"
+    write_table(path, RESTART_COLUMNS, signals, 40e-6)
+    return read_table(path, RESTART_COLUMNS)
+
+
+def test_restart_known_sequence(tmp_path):
+    figures = restart_figures(restart_table(tmp_path), VDD)
+    # VDD passes 10 % of its 10 us ramp at 1 us
+    assert figures["power_on_ready_us"] == pytest.approx(17.0, abs=0.03)
+    assert figures["power_on_o1_cm"] == pytest.approx(0.56)
+    assert figures["ready_fall_ns"] == pytest.approx(100.0, abs=1e-3)
+    assert figures["wake_after_pulse_us"] == pytest.approx((rising_edge(16) - PULSE[1]) * 1e6, abs=0.03)
+    assert figures["sequence_skips"] == 0
+
+
+def test_restart_slow_ready_fall(tmp_path):
+    figures = restart_figures(restart_table(tmp_path, ready_fall_delay=300e-9), VDD)
+    assert figures["ready_fall_ns"] == pytest.approx(300.0, abs=1e-3)
+
+
+def test_restart_release_with_ready(tmp_path):
+    figures = restart_figures(restart_table(tmp_path, restart_edges=(1, 3, 3)), VDD)
+    assert figures["sequence_skips"] == 2
+
+
+def test_restart_ready_through_pulse(tmp_path):
+    table = restart_table(tmp_path, ready_fall_delay=2e-6)
+    with pytest.raises(WaveformError, match="stays high"):
+        restart_figures(table, VDD)
+
+
+def test_restart_ready_low_at_pulse(tmp_path):
+    with pytest.raises(WaveformError, match="not high"):
+        restart_figures(restart_table(tmp_path, ready_on=30e-6), VDD)
+
+
+def test_restart_missing_column(tmp_path):
+    with pytest.raises(WaveformError, match="lacks the columns"):
+        read_table(os.path.join(CASES, "missing_column.txt"), RESTART_COLUMNS)
