@@ -4,69 +4,79 @@ OTA1 loop gain in its integrating phase (phi2), differential and common mode
 vvdd vdd 0 {vdd}
 vvrp vrefp_source 0 0.8
 rvrp vrefp_source vrefp 50
-xcvrp vrefp 0 cap_cmim w=100u l=133.3u
+xcvrp vrefp 0 cap_cmim w=115u l=115u
 vvrn vrefn_source 0 0.3
 rvrn vrefn_source vrefn 50
-xcvrn vrefn 0 cap_cmim w=100u l=133.3u
+xcvrn vrefn 0 cap_cmim w=115u l=115u
+
+* TIA model at the input common mode
+vvin vin_source 0 0.55
+rvinp vin_source vinp 1k
+rvinn vin_source vinn 1k
 
 * bias current, standing for the bias block
 iib ib 0 2u
 
-* static phase lines: phi2 high, phi1 low, preset and reset off, enabled
+* static phase levels of phi2, DAC bit 1
 vphi1 phi1_source 0 0
 rphi1 phi1_source phi1 200
 vphi1b phi1b_source 0 {vdd}
 rphi1b phi1b_source phi1b 200
+vphi1d phi1d_source 0 0
+rphi1d phi1d_source phi1d 200
+vphi1db phi1db_source 0 {vdd}
+rphi1db phi1db_source phi1db 200
 vphi2 phi2_source 0 {vdd}
 rphi2 phi2_source phi2 200
 vphi2b phi2b_source 0 0
 rphi2b phi2b_source phi2b 200
-vpreset preset_source 0 0
-rpreset preset_source preset 200
+vphi2d phi2d_source 0 {vdd}
+rphi2d phi2d_source phi2d 200
+vphi2db phi2db_source 0 0
+rphi2db phi2db_source phi2db 200
+vd d_source 0 {vdd}
+rd d_source d 200
+vdb db_source 0 0
+rdb db_source db 200
+
+* reset, zero and preset inactive, bias enabled
+vrst rst_source 0 0
+rrst rst_source rst 200
 vzero zero_source 0 0
 rzero zero_source zero 200
+vzerob zerob_source 0 {vdd}
+rzerob zerob_source zerob 200
+vpreset preset_source 0 0
+rpreset preset_source preset 200
+vpresetb presetb_source 0 {vdd}
+rpresetb presetb_source presetb 200
 ven en_source 0 {vdd}
 ren en_source en 200
 
+* first integrator and its OTA, p-side virtual ground on the inverting input
+xint1 vinp vinn vrefp vrefn d db phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db rst zero zerob preset presetb
++ vgp vgn outp outn vdd 0 reslume_int1
 xdut inp inn outp outn ib vrefp vrefn phi1 phi1b phi2 phi2b preset zero en vdd 0 reslume_ota
 
-* loop break at the OTA inputs, Middlebrook voltage and current injection
+* second integrator sampling the OTA1 outputs
+* OTA2 holds its own virtual grounds and outputs in phi2, so bench levels stand for it
+xint2 outp outn vrefp vrefn d db phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db rst zero zerob preset presetb
++ vg2p vg2n o2p o2n vdd 0 reslume_int2
+vvg2 vg2_source 0 0.3
+rvg2p vg2_source vg2p 200
+rvg2n vg2_source vg2n 200
+vo2 o2_source 0 0.55
+ro2p o2_source o2p 200
+ro2n o2_source o2n 200
+
+* loop break between the virtual-ground ports and the OTA inputs,
+* Middlebrook voltage and current injection
 vtp inn jp dc 0 ac 0
 vmp jp vgp dc 0 ac 0
 itp 0 jp dc 0 ac 0
 vtn inp jn dc 0 ac 0
 vmn jn vgn dc 0 ac 0
 itn 0 jn dc 0 ac 0
-
-* Cs1 in phi2: top plate to the virtual ground, bottom plate on a reference
-xcs1p bp tp cap_cmim w=8.11u l=162.2u
-xcs1n bn tn cap_cmim w=8.11u l=162.2u
-xsgp tp phi2 vgp 0 sg13_lv_nmos w=1u l=0.13u ng=1
-xsgn tn phi2 vgn 0 sg13_lv_nmos w=1u l=0.13u ng=1
-xdhp bp phi2b vrefp vdd sg13_lv_pmos w=2u l=0.13u ng=2
-xdln bn phi2 vrefn 0 sg13_lv_nmos w=1u l=0.13u ng=1
-
-* Ci1 feedback
-xci1p outp vgp cap_cmim w=8.11u l=324.4u
-xci1n outn vgn cap_cmim w=8.11u l=324.4u
-
-* input parasitics, estimated wire load
-cwgp vgp 0 100f
-cwgn vgn 0 100f
-
-* Cs2 of the second integrator sampling through its TG, top plate on VREFN
-xs2np outp phi2 b2p 0 sg13_lv_nmos w=2u l=0.3u ng=1
-xs2pp outp phi2b b2p vdd sg13_lv_pmos w=4u l=0.3u ng=2
-xs2nn outn phi2 b2n 0 sg13_lv_nmos w=2u l=0.3u ng=1
-xs2pn outn phi2b b2n vdd sg13_lv_pmos w=4u l=0.3u ng=2
-xcs2p b2p t2p cap_cmim w=8.11u l=32.44u
-xcs2n b2n t2n cap_cmim w=8.11u l=32.44u
-xs2tp t2p phi2 vrefn 0 sg13_lv_nmos w=1u l=0.13u ng=1
-xs2tn t2n phi2 vrefn 0 sg13_lv_nmos w=1u l=0.13u ng=1
-
-* output wiring and switch parasitics, estimated wire load
-cwop outp 0 100f
-cwon outn 0 100f
 
 * DC operating point through 1e12 H chokes, which are open above 1 Hz.
 * Chokes are used instead of 1 Tohm resistors because the gate tunnelling
@@ -90,9 +100,9 @@ cnb xdut.nb 0 1e-18
 * Start the operating point near the working one. The CMFB choke and the
 * preset switch also allow a latched solution with the outputs at VSS.
 .nodeset v(xdut.vctrl)=0.45 v(xdut.nb)=0.45 v(outp)=0.55 v(outn)=0.55
-.nodeset v(xdut.x1)=0.35 v(xdut.x2)=0.35 v(xdut.tail)=0.75
 
 .control
+set num_threads=1
 op
 let vg_cm = 0.5*(v(vgp)+v(vgn))
 let out_cm = 0.5*(v(outp)+v(outn))

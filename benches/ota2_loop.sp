@@ -4,69 +4,73 @@ OTA2 loop gain in its integrating phase (phi1), differential and common mode
 vvdd vdd 0 {vdd}
 vvrp vrefp_source 0 0.8
 rvrp vrefp_source vrefp 50
-xcvrp vrefp 0 cap_cmim w=100u l=133.3u
+xcvrp vrefp 0 cap_cmim w=115u l=115u
 vvrn vrefn_source 0 0.3
 rvrn vrefn_source vrefn 50
-xcvrn vrefn 0 cap_cmim w=100u l=133.3u
+xcvrn vrefn 0 cap_cmim w=115u l=115u
 
 * bias current, standing for the bias block
 iib ib 0 1u
 
-* static phase lines: phi1 high, phi2 low, preset and reset off, enabled
+* static phase levels of phi1, DAC bit 1, comparator in reset
 vphi1 phi1_source 0 {vdd}
 rphi1 phi1_source phi1 200
 vphi1b phi1b_source 0 0
 rphi1b phi1b_source phi1b 200
+vphi1d phi1d_source 0 {vdd}
+rphi1d phi1d_source phi1d 200
+vphi1db phi1db_source 0 0
+rphi1db phi1db_source phi1db 200
 vphi2 phi2_source 0 0
 rphi2 phi2_source phi2 200
 vphi2b phi2b_source 0 {vdd}
 rphi2b phi2b_source phi2b 200
-vpreset preset_source 0 0
-rpreset preset_source preset 200
+vphi2d phi2d_source 0 0
+rphi2d phi2d_source phi2d 200
+vphi2db phi2db_source 0 {vdd}
+rphi2db phi2db_source phi2db 200
+vcmpclk cmp_clk_source 0 0
+rcmpclk cmp_clk_source cmp_clk 200
+vd d_source 0 {vdd}
+rd d_source d 200
+vdb db_source 0 0
+rdb db_source db 200
+
+* reset, zero and preset inactive, bias enabled
+vrst rst_source 0 0
+rrst rst_source rst 200
 vzero zero_source 0 0
 rzero zero_source zero 200
+vzerob zerob_source 0 {vdd}
+rzerob zerob_source zerob 200
+vpreset preset_source 0 0
+rpreset preset_source preset 200
+vpresetb presetb_source 0 {vdd}
+rpresetb presetb_source presetb 200
 ven en_source 0 {vdd}
 ren en_source en 200
 
+* OTA1 holds its outputs in phi1, so a bench level stands for it
+vo1 o1_source 0 0.55
+ro1p o1_source o1p 200
+ro1n o1_source o1n 200
+
+* second integrator and its OTA, p-side virtual ground on the inverting input
+xint2 o1p o1n vrefp vrefn d db phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db rst zero zerob preset presetb
++ vgp vgn outp outn vdd 0 reslume_int2
 xdut inp inn outp outn ib vrefp vrefn phi1 phi1b phi2 phi2b preset zero en vdd 0 reslume_ota
 
-* loop break at the OTA inputs, Middlebrook voltage and current injection
+* quantizer on the outputs; its latch holds the bench's DAC bit
+xcmp outp outn cmp_clk rst d db vdd 0 reslume_comparator
+
+* loop break between the virtual-ground ports and the OTA inputs,
+* Middlebrook voltage and current injection
 vtp inn jp dc 0 ac 0
 vmp jp vgp dc 0 ac 0
 itp 0 jp dc 0 ac 0
 vtn inp jn dc 0 ac 0
 vmn jn vgn dc 0 ac 0
 itn 0 jn dc 0 ac 0
-
-* Cs2 in phi1: top plate to the virtual ground, bottom plates shorted
-xcs2p b2p t2p cap_cmim w=8.11u l=32.44u
-xcs2n b2n t2n cap_cmim w=8.11u l=32.44u
-xs2gp t2p phi1 vgp 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
-xs2gn t2n phi1 vgn 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
-xs2bn b2p phi1 b2n 0 sg13_lv_nmos w=1u l=0.3u ng=1
-xs2bp b2p phi1b b2n vdd sg13_lv_pmos w=2u l=0.3u ng=1
-
-* Cd2 in phi1: top plate to the virtual ground, bottom plate on a reference
-xcd2p bdp tdp cap_cmim w=8.11u l=16.22u
-xcd2n bdn tdn cap_cmim w=8.11u l=16.22u
-xsdgp tdp phi1 vgp 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
-xsdgn tdn phi1 vgn 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
-xsdhp bdp phi1b vrefp vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xsdln bdn phi1 vrefn 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
-
-* Ci2 feedback
-xci2p outp vgp cap_cmim w=8.11u l=129.76u
-xci2n outn vgn cap_cmim w=8.11u l=129.76u
-
-* input parasitics, estimated wire load
-cwgp vgp 0 100f
-cwgn vgn 0 100f
-
-* comparator input and output wiring, estimated wire load
-ccmpp outp 0 20f
-ccmpn outn 0 20f
-cwop outp 0 300f
-cwon outn 0 300f
 
 * DC operating point through 1e12 H chokes, which are open above 1 Hz.
 * Chokes are used instead of 1 Tohm resistors because the gate tunnelling
@@ -90,9 +94,9 @@ cnb xdut.nb 0 1e-18
 * Start the operating point near the working one. The CMFB choke and the
 * preset switch also allow a latched solution with the outputs at VSS.
 .nodeset v(xdut.vctrl)=0.45 v(xdut.nb)=0.45 v(outp)=0.55 v(outn)=0.55
-.nodeset v(xdut.x1)=0.35 v(xdut.x2)=0.35 v(xdut.tail)=0.75
 
 .control
+set num_threads=1
 op
 let vg_cm = 0.5*(v(vgp)+v(vgn))
 let out_cm = 0.5*(v(outp)+v(outn))
