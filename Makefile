@@ -1,7 +1,7 @@
 KIT = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 SEQUENCER = build/sequencer
 
-.PHONY: all sequencer test density clean
+.PHONY: all sequencer test density mismatch clean
 
 all: sequencer
 
@@ -22,6 +22,14 @@ test:
 # the main job: ones density of the whole circuit at tt, +0.5 of full scale
 density: sequencer
 	signoff sim signoff/reslume.toml density --corner tt --at input_fs=0.5 --samples 0
+
+# offsets over 32 mismatch seeds at tt, a sweep outside CI
+# signoff prints the mean and sigma rows; each sample's figure is listed from its log
+MISMATCH = build/mismatch
+mismatch:
+	signoff run sweeps/mismatch.toml -j 2 -v --out $(MISMATCH); status=$$?; \
+	grep -H "offset_mv = " $(MISMATCH)/spec/*/tt_sample_*/run.log | sed 's|^$(MISMATCH)/spec/||; s|/run.log:| |' | sort -V; \
+	exit $$status
 
 clean:
 	rm -rf $(SEQUENCER)

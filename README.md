@@ -64,6 +64,12 @@ Build the sequencer netlist and run the main job, the ones density of the whole 
 make density
 ```
 
+Run the offset sweep, 32 fixed mismatch seeds at the typical corner for the comparator and both OTAs, outside CI (about 7 minutes on two cores). Its rows (`sweeps/mismatch.toml`) print the mean and sigma of each offset, and the target lists every sample's figure:
+
+```
+make mismatch
+```
+
 Run the tests of the measurement scripts:
 
 ```
