@@ -82,12 +82,16 @@ itn 0 jn dc 0 ac 0
 * Chokes are used instead of 1 Tohm resistors because the gate tunnelling
 * current at each virtual ground (40 pA at tt, 160 pA at ff_hot) would move
 * it by volts.
+* The virtual grounds follow the output difference at DC, as the modulator
+* loop makes them do. Under mismatch the outputs then sit at balance instead
+* of at the offset times the DC gain.
 * The CMFB control node gets the DC that the switching sample capacitors
 * give it, nb plus the output CM error. The clamp at 50 mV keeps the DC
 * solver from pulling it below VSS through the preset switch.
-vvg vg_source 0 0.3
-lvgp vg_source vgp 1e12
-lvgn vg_source vgn 1e12
+bvgp vgp_source 0 v = 0.3 + 0.5*(v(outp)-v(outn))
+bvgn vgn_source 0 v = 0.3 - 0.5*(v(outp)-v(outn))
+lvgp vgp_source vgp 1e12
+lvgn vgn_source vgn 1e12
 bcm cm_source 0 v = max(0.05, v(xdut.nb) + 0.5*(v(outp)+v(outn)) - 0.55)
 lcm cm_source xdut.vctrl 1e12
 
