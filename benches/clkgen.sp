@@ -2,16 +2,57 @@ Clock generator phases, supply current and power-down leakage at 512 kHz
 
 vdd vdd 0 {vdd}
 
-* 512 kHz clock, rising edges at 1 us + k * 1953.125 ns, falling 976.5625 ns later
-vclk clk_src 0 pulse(0 {vdd} 997.5n 5n 5n 971.5625n 1953.125n)
-rclk clk_src clk 200
+* 512 kHz clock through 200 ohm, rising edges at 1 us + k * 1953.125 ns
+* Each 5 ns edge is a linear ramp with a breakpoint every 0.5 ns, which bounds
+* the solver's step across it, as in the whole-circuit benches.
+vclk clk_source 0 pwl(0 0 1u 0 1.0005u {0.1*vdd} 1.001u {0.2*vdd} 1.0015u {0.3*vdd} 1.002u {0.4*vdd}
++ 1.0025u {0.5*vdd} 1.003u {0.6*vdd} 1.0035u {0.7*vdd} 1.004u {0.8*vdd} 1.0045u {0.9*vdd} 1.005u {vdd}
++ 1.9765625u {vdd} 1.9770625u {0.9*vdd} 1.9775625u {0.8*vdd} 1.9780625u {0.7*vdd} 1.9785625u {0.6*vdd}
++ 1.9790625u {0.5*vdd} 1.9795625u {0.4*vdd} 1.9800625u {0.3*vdd} 1.9805625u {0.2*vdd} 1.9810625u {0.1*vdd}
++ 1.9815625u 0 2.953125u 0) r=1u
+rclk clk_source clk 200
+cclk clk 0 50f
 
-* power-down until 4.5 us, run from just after rising edge 5, power-down again at 34 us
-* run falls with pd, as the sequencer is reset by it
-vpd pd_src 0 pwl(0 {vdd} 4.5u {vdd} 4.505u 0 34u 0 34.005u {vdd})
-rpd pd_src pd 200
-vrun run_src 0 pwl(0 0 10.77u 0 10.775u {vdd} 34.02u {vdd} 34.025u 0)
-rrun run_src run 200
+* PD releases, each followed by run and a PD entry
+* low: PD falls at 4.5 us while CLK is low, first clk_seq edge at rising edge 2
+* high: PD falls 10 ns after rising edge 49, while CLK is high
+* early: PD is fully low 3 ns before rising edge 57 starts
+vpd pd_source 0 pwl(0 {vdd} 4.5u {vdd} 4.5005u {0.9*vdd} 4.501u {0.8*vdd} 4.5015u {0.7*vdd}
++ 4.502u {0.6*vdd} 4.5025u {0.5*vdd} 4.503u {0.4*vdd} 4.5035u {0.3*vdd} 4.504u {0.2*vdd}
++ 4.5045u {0.1*vdd} 4.505u 0 34u 0 34.0005u {0.1*vdd} 34.001u {0.2*vdd} 34.0015u {0.3*vdd}
++ 34.002u {0.4*vdd} 34.0025u {0.5*vdd} 34.003u {0.6*vdd} 34.0035u {0.7*vdd} 34.004u {0.8*vdd}
++ 34.0045u {0.9*vdd} 34.005u {vdd} 96.713125u {vdd} 96.713625u {0.9*vdd} 96.714125u {0.8*vdd}
++ 96.714625u {0.7*vdd} 96.715125u {0.6*vdd} 96.715625u {0.5*vdd} 96.716125u {0.4*vdd}
++ 96.716625u {0.3*vdd} 96.717125u {0.2*vdd} 96.717625u {0.1*vdd} 96.718125u 0 108.431875u 0
++ 108.432375u {0.1*vdd} 108.432875u {0.2*vdd} 108.433375u {0.3*vdd} 108.433875u {0.4*vdd}
++ 108.434375u {0.5*vdd} 108.434875u {0.6*vdd} 108.435375u {0.7*vdd} 108.435875u {0.8*vdd}
++ 108.436375u {0.9*vdd} 108.436875u {vdd} 112.320125u {vdd} 112.320625u {0.9*vdd}
++ 112.321125u {0.8*vdd} 112.321625u {0.7*vdd} 112.322125u {0.6*vdd} 112.322625u {0.5*vdd}
++ 112.323125u {0.4*vdd} 112.323625u {0.3*vdd} 112.324125u {0.2*vdd} 112.324625u {0.1*vdd}
++ 112.325125u 0 121.5u 0 121.5005u {0.1*vdd} 121.501u {0.2*vdd} 121.5015u {0.3*vdd}
++ 121.502u {0.4*vdd} 121.5025u {0.5*vdd} 121.503u {0.6*vdd} 121.5035u {0.7*vdd} 121.504u {0.8*vdd}
++ 121.5045u {0.9*vdd} 121.505u {vdd})
+rpd pd_source pd 200
+cpd pd 0 50f
+
+* run rises 10 ns after rising edges 5, 52 and 59 and falls with PD, as the
+* sequencer's run is reset by it
+vrun run_source 0 pwl(0 0 10.775625u 0 10.776125u {0.1*vdd} 10.776625u {0.2*vdd}
++ 10.777125u {0.3*vdd} 10.777625u {0.4*vdd} 10.778125u {0.5*vdd} 10.778625u {0.6*vdd}
++ 10.779125u {0.7*vdd} 10.779625u {0.8*vdd} 10.780125u {0.9*vdd} 10.780625u {vdd} 34u {vdd}
++ 34.0005u {0.9*vdd} 34.001u {0.8*vdd} 34.0015u {0.7*vdd} 34.002u {0.6*vdd} 34.0025u {0.5*vdd}
++ 34.003u {0.4*vdd} 34.0035u {0.3*vdd} 34.004u {0.2*vdd} 34.0045u {0.1*vdd} 34.005u 0 102.5725u 0
++ 102.573u {0.1*vdd} 102.5735u {0.2*vdd} 102.574u {0.3*vdd} 102.5745u {0.4*vdd} 102.575u {0.5*vdd}
++ 102.5755u {0.6*vdd} 102.576u {0.7*vdd} 102.5765u {0.8*vdd} 102.577u {0.9*vdd} 102.5775u {vdd}
++ 108.431875u {vdd} 108.432375u {0.9*vdd} 108.432875u {0.8*vdd} 108.433375u {0.7*vdd}
++ 108.433875u {0.6*vdd} 108.434375u {0.5*vdd} 108.434875u {0.4*vdd} 108.435375u {0.3*vdd}
++ 108.435875u {0.2*vdd} 108.436375u {0.1*vdd} 108.436875u 0 116.244375u 0 116.244875u {0.1*vdd}
++ 116.245375u {0.2*vdd} 116.245875u {0.3*vdd} 116.246375u {0.4*vdd} 116.246875u {0.5*vdd}
++ 116.247375u {0.6*vdd} 116.247875u {0.7*vdd} 116.248375u {0.8*vdd} 116.248875u {0.9*vdd}
++ 116.249375u {vdd} 121.5u {vdd} 121.5005u {0.9*vdd} 121.501u {0.8*vdd} 121.5015u {0.7*vdd}
++ 121.502u {0.6*vdd} 121.5025u {0.5*vdd} 121.503u {0.4*vdd} 121.5035u {0.3*vdd} 121.504u {0.2*vdd}
++ 121.5045u {0.1*vdd} 121.505u 0)
+rrun run_source run 200
 
 xdut clk pd run clk_seq phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db cmp_clk vdd 0 reslume_clkgen
 
@@ -28,7 +69,7 @@ xcl2db phi2db 0 cap_cmim w=8.9u l=8.9u
 xclk cmp_clk 0 cap_cmim w=3.6u l=3.6u
 xcls clk_seq 0 cap_cmim w=2.5u l=2.5u
 
-.tran 1n 95u 0 2n
+.tran 1n 122u 0 2n
 
 .control
 set num_threads=1
@@ -78,6 +119,38 @@ meas tran ipd avg i(vdd) from=55687.5n to=94750n
 let run_current_ua = -1e6 * irun
 let pd_leak_na = -1e9 * ipd
 
+* PD release to the first clk_seq edge and to the next CLK rising edge
+meas tran pd_low when v(pd)=$&vh fall=1 td=4.5u
+meas tran seq_low when v(clk_seq)=$&vh rise=1 td=$&pd_low
+meas tran clk_low when v(clk)=$&vh rise=1 td=$&pd_low
+let release_low_clk_seq_ns = 1e9 * (seq_low - pd_low)
+let release_low_clk_ns = 1e9 * (clk_low - pd_low)
+meas tran pd_high when v(pd)=$&vh fall=1 td=96.71u
+meas tran seq_high when v(clk_seq)=$&vh rise=1 td=$&pd_high
+meas tran clk_high when v(clk)=$&vh rise=1 td=$&pd_high
+let release_high_clk_seq_ns = 1e9 * (seq_high - pd_high)
+let release_high_clk_ns = 1e9 * (clk_high - pd_high)
+meas tran pd_early when v(pd)=$&vh fall=1 td=112.32u
+meas tran seq_early when v(clk_seq)=$&vh rise=1 td=$&pd_early
+meas tran clk_early when v(clk)=$&vh rise=1 td=$&pd_early
+let release_early_clk_seq_ns = 1e9 * (seq_early - pd_early)
+let release_early_clk_ns = 1e9 * (clk_early - pd_early)
+
+* a first clk_seq edge more than 3 ns away from the next CLK edge is a miss
+let release_edge_misses = (abs(release_low_clk_seq_ns - release_low_clk_ns) gt 3)
+let release_edge_misses = release_edge_misses + (abs(release_high_clk_seq_ns - release_high_clk_ns) gt 3)
+let release_edge_misses = release_edge_misses + (abs(release_early_clk_seq_ns - release_early_clk_ns) gt 3)
+
+* clk_seq rises through 10 % of VDD between a PD fall and the start of the next
+* CLK rising ramp; the low threshold also counts runts
+let seq_up = v(clk_seq) gt v10
+let seq_step = seq_up[1,length(seq_up)-1] * (1 - seq_up[0,length(seq_up)-2])
+let step_time = time[1,length(seq_up)-1]
+let in_release = (step_time ge 4.5e-6) * (step_time lt 4.90625e-6)
+let in_release = in_release + (step_time ge 96.713125e-6) * (step_time lt 98.65625e-6)
+let in_release = in_release + (step_time ge 112.320125e-6) * (step_time lt 112.328125e-6)
+let pd_release_edges = floor(mean(seq_step * in_release) * length(seq_step) + 0.5)
+
 * every line at its off level, with the clock running
 * idle is pd low and run low, where clk_seq must still toggle
 meas tran idle_clk_seq max v(clk_seq) from=5.5u to=10.7u
@@ -111,6 +184,14 @@ print run_current_ua
 print pd_leak_na
 print pd_wrong_lines
 print idle_wrong_lines
+print release_low_clk_seq_ns
+print release_low_clk_ns
+print release_high_clk_seq_ns
+print release_high_clk_ns
+print release_early_clk_seq_ns
+print release_early_clk_ns
+print release_edge_misses
+print pd_release_edges
 quit
 .endc
 .end
