@@ -1,7 +1,7 @@
 KIT = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 SEQUENCER = build/sequencer
 
-.PHONY: all sequencer test density clean
+.PHONY: all sequencer test density crossings clean
 
 all: sequencer
 
@@ -22,6 +22,15 @@ test:
 # the main job: ones density of the whole circuit at tt, +0.5 of full scale
 density: sequencer
 	signoff sim signoff/reslume.toml density --corner tt --at input_fs=0.5 --samples 0
+
+# block benches at the crossings of the specification's ranges, outside CI
+CROSSING_BENCHES = bias_startup comparator clkgen ota1_loop ota2_loop
+CROSSING_CORNERS = ss_cold_typical,ff_hot_low,tt_passives_wcs,tt_passives_bcs
+
+crossings: sequencer
+	mkdir -p build
+	signoff sim crossings/reslume_crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
+		-j 2 --out build/crossings > build/crossings.log 2>&1; status=$$?; cat build/crossings.log; exit $$status
 
 clean:
 	rm -rf $(SEQUENCER)
