@@ -70,4 +70,10 @@ Run the tests of the measurement scripts:
 make test
 ```
 
+Run each block's shortest bench at the crossings of the specification's ranges (slow and cold, fast and hot at low supply, passives against typical transistors). CI does not run it, and `doc/crossings.rst` has the results:
+
+```
+make crossings
+```
+
 `.ci/run` builds everything, runs the tests, and runs `signoff run` on each configuration in `signoff/`.
