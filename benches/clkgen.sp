@@ -141,14 +141,14 @@ let release_edge_misses = (abs(release_low_clk_seq_ns - release_low_clk_ns) gt 3
 let release_edge_misses = release_edge_misses + (abs(release_high_clk_seq_ns - release_high_clk_ns) gt 3)
 let release_edge_misses = release_edge_misses + (abs(release_early_clk_seq_ns - release_early_clk_ns) gt 3)
 
-* clk_seq rises through 10 % of VDD between a PD fall and the start of the next
-* CLK rising ramp; the low threshold also counts runts
+* clk_seq rises through 10 % of VDD in power-down or before the start of the
+* first CLK rising ramp after PD falls; the low threshold also counts runts
 let seq_up = v(clk_seq) gt v10
 let seq_step = seq_up[1,length(seq_up)-1] * (1 - seq_up[0,length(seq_up)-2])
 let step_time = time[1,length(seq_up)-1]
-let in_release = (step_time ge 4.5e-6) * (step_time lt 4.90625e-6)
-let in_release = in_release + (step_time ge 96.713125e-6) * (step_time lt 98.65625e-6)
-let in_release = in_release + (step_time ge 112.320125e-6) * (step_time lt 112.328125e-6)
+let in_release = step_time lt 4.90625e-6
+let in_release = in_release + (step_time ge 34.005e-6) * (step_time lt 98.65625e-6)
+let in_release = in_release + (step_time ge 108.436875e-6) * (step_time lt 112.328125e-6)
 let pd_release_edges = floor(mean(seq_step * in_release) * length(seq_step) + 0.5)
 
 * every line at its off level, with the clock running
