@@ -39,7 +39,7 @@ The design has no bipolar device, so hbt is left typical.
 Results
 -------
 
-Every figure below comes from the schematic (no block is drawn yet) and from one run of ``make crossings`` at commit 5a0faca. Every row is met at every crossing.
+Every figure below comes from the schematic (no block is drawn yet) and from one run of ``make crossings`` in a clean export of commit 45ba8c8. Every row is met at every crossing.
 
 .. list-table:: Rows at the crossings
    :header-rows: 1
