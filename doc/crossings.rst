@@ -1,7 +1,7 @@
 Crossings
 =========
 
-The three sign-off corners pair slow transistors with the cold end, the low supply and worst-case passives, and fast transistors with the hot end, the high supply and best-case passives. A part can also land on the other combinations that the specification's ranges (1.08 to 1.32 V, -10 to 70 C) allow. Before the corners count as closed we run each block's shortest bench once at four such crossings.
+The two outer sign-off corners pair slow transistors with the cold end, the low supply and worst-case passives, and fast transistors with the hot end, the high supply and best-case passives. A part can also land on the other combinations that the specification's ranges (1.08 to 1.32 V, -10 to 70 C) allow. Before the corners count as closed we run each block's shortest bench once at four such crossings.
 
 ``make crossings`` runs them from ``crossings/reslume_crossings.toml``. That configuration includes ``signoff/reslume.toml`` and only adds corners, so the benches, the cells and the rows are exactly those of sign-off. CI does not run it. Its runs are kept in ``build/crossings`` and its log in ``build/crossings.log``.
 
