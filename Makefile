@@ -1,7 +1,7 @@
 KIT = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 SEQUENCER = build/sequencer
 
-.PHONY: all sequencer test density mismatch clean
+.PHONY: all sequencer test density mismatch crossings clean
 
 all: sequencer
 
@@ -30,6 +30,14 @@ mismatch:
 	signoff run sweeps/mismatch.toml -j 2 -v --out $(MISMATCH); status=$$?; \
 	grep -H "offset_mv = " $(MISMATCH)/spec/*/tt_sample_*/run.log | sed 's|^$(MISMATCH)/spec/||; s|/run.log:| |' | sort -V; \
 	exit $$status
+# block benches at the crossings of the specification's ranges, outside CI
+CROSSING_BENCHES = bias_startup comparator clkgen ota1_loop ota2_loop
+CROSSING_CORNERS = ss_cold_typical,ff_hot_low,tt_passives_wcs,tt_passives_bcs
+
+crossings: sequencer
+	mkdir -p build
+	signoff sim crossings/reslume_crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
+		-j 2 --out build/crossings > build/crossings.log 2>&1; status=$$?; cat build/crossings.log; exit $$status
 
 clean:
 	rm -rf $(SEQUENCER)

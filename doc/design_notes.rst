@@ -6,11 +6,11 @@ Each entry records a design failure met while building Reslume, with its cause a
 Simulation budgets
 ------------------
 
-The whole circuit holds 385 MOS devices: the sequencer's kit cells 192, the clock generator 42, the two OTAs 25 each, the second integrator 34, the first 28, the comparator 26 and the bias 13.
+The whole circuit holds 381 MOS devices: the sequencer's kit cells 154, the clock generator 54, the second integrator 48, the first 30, the two OTAs 28 each, the comparator 26 and the bias 13. The sequencer went from five flip-flops and 192 devices to four and 154, while the clock-enable latch, the CMFB preset and the driven Cd2 units added 34.
 
-The CPU time of one density run at tt was measured on part of the run, since no full run finishes yet (see below). With a 25 ns maximum step the deck took 120 CPU-s for its first 62 us, of which 15 us are the wake from power-down. At that rate the 517 us run needs about 17 CPU-min, over the budget of 12. The two diagnostic runs with gate current switched off that finished took 1108 and 1118 CPU-s (18.5 CPU-min). With an earlier phase generator and the same step the run took about 450 time points a cycle, most of them within 50 ns after each clock edge, and a 100 ns maximum step saved little (139 CPU-s for the first 60 us). The budget stays open.
+The CPU time of one density run at tt, with the ramped bench edges, was 1,150 CPU-s for the first circuit (385 devices) and 1,210 CPU-s for the present one, each measured as the user time of two runs side by side (``signoff sim signoff/reslume.toml density --corner tt``, both inputs, 20 minutes of wall time). Both are over the budget of 12 CPU-min (720 s), which stays open.
 
-The power-down current at ff_hot is 148.5 nA (power bench, sign-off run of a clean clone, schematic), against 200 nA and the plan's 120 nA. Of this 138.6 nA is drawn from VDD and 9.9 nA from the references. The active power at tt is 44.5 uW.
+The power-down current at ff_hot is 127.8 nA (power bench, schematic), against 200 nA: 117.0 nA from VDD and 10.7 nA from the references. The first circuit drew 148.5 nA. The active power at tt is 44.5 uW.
 
 Whole circuit
 -------------
@@ -21,15 +21,11 @@ Bench decks ran their transient twice
 Whole-circuit operating point did not converge
    The density deck stopped at its first step because the DC solution of the whole circuit, with its floating switch and capacitor nodes, did not converge. The whole-circuit decks now ramp the supply, references and inputs up in 0.5 us with PD high and start the transient with ``uic``. The modulator therefore starts from a powered-down state, as it does on the chip.
 
-Whole-circuit runs stop with timestep too small (open)
-   The whole-circuit transients stop with ``timestep too small`` at points that differ with the input and the mismatch sample, from 0.1 us to 224 us. Each failing run fails again at the same time when it is repeated, so the results are reproducible. In the sign-off run of the clean clone every density run at tt stopped, the nominal ones at 128.9 us (+0.5 FS) and 137.7 us (-0.5 FS). One earlier run at tt with +0.5 FS and a first-cut phase generator reached its 256 cycles and gave a ones density of exactly 0.75 (wake 13.66 us), so the loop itself works.
+Whole-circuit runs stopped at clock edges
+   With ``pulse`` sources the whole-circuit transients stopped with ``timestep too small`` 2 to 3 ns into a CLK edge, about once per 100 us at tt, and always named node VREFP, which says nothing about the cause. Shunts, gmin, Newton iterations, pivot tolerances, trapezoidal integration, KLU, current tolerances, reltol, plain resistors and pin wiring each failed or only moved the stop. Every 5 ns bench edge (CLK and PD) is now a linear PWL ramp with a breakpoint every 0.5 ns, repeated each period, which bounds the solver's step across the edge. The edge time, the 200 ohm source and the 50 fF pin wiring are unchanged. With it both tt runs of the first circuit ran their 517 us (ones densities 0.75 and 0.2461, READY 11.71 us after PD), and so does every density, power and restart run of the present circuit. The kit's models are used unchanged.
 
-   ngspice names node VREFP every time. With VREFP split into four nets behind 1 ohm resistors, and with every block but the sequencer removed, it still names the bench's VREFP node, which then hangs only on a 50 ohm resistor. The name therefore does not point at the cause. A dump of every node before one failure showed the circuit at rest. In a diagnostic copy with only the sequencer's kit cells the failure came during the supply ramp at 0.15 us. We take this as a device evaluation that goes bad at some state, so that no step size converges. A diagnostic copy of the kit's MOS parameters with the gate-current switch off (``swigate = 0``) let that case and both nominal tt density runs finish: ones densities of exactly 0.75 and 0.25 (error 0), READY 11.71 us after PD, 1108 and 1118 CPU-s. Switching off GIDL, impact ionisation or the full junction model did not change the failing case. So the failures come with the PSP gate-current model, though it is not yet known at which device or bias. The sign-off runs keep the kit's models unchanged, since gate current is real leakage in the power-down figures.
-
-   These changes each failed or only moved the failure: a 100 Tohm shunt on every node, a larger gmin, more Newton iterations, tighter pivot tolerances, trapezoidal integration, DC references, an ideal capacitor in place of the MIM decoupling, 50 fF of pin wiring on CLK and PD, a smooth clock without breakpoints, the KLU solver, current tolerances of 100 pA and 1 nA, a looser and a tighter reltol, and plain resistors in place of every rsil. A maximum step of 25 ns let more 60 us runs through than 10, 50 or 100 ns, so the density deck uses it. The density rows stand in the pending list until the cause is found.
-
-OTA2 virtual ground climbs (open)
-   With Cd2 split into units resting on VREFP and VREFN, the DAC step carries no common mode. Yet in the two tt mismatch runs that finish (+0.5 FS, samples 2 and 3) the OTA2 virtual-ground common mode rises from 0.31 V after reset to 0.45 V and 0.44 V over the 256 cycles, past the project's own 0.35 V row. The diagnostic runs with gate current switched off show the same climb (0.445 V and 0.444 V at tt), so gate current is not the cause. The charge injected by the NMOS top-plate switches of Int2 is a candidate that has not been checked. The row ``ota2_vg_cm_high`` stays pending.
+OTA2 virtual ground climbed
+   In the first circuit the OTA2 virtual-ground common mode climbed to 0.44 V at tt over the 256 cycles. The OTA outputs sat at 0.36 to 0.46 V in reset, where the second stage was diode-connected, so Ci2 stored a common-mode error, and in phi1 only the Cd2 unit that moved pulled it back, since the resting unit and Cs2's shorted bottom plates floated. Each Cd2 unit now sits on a reference in both phases, and the outputs are held at 0.55 V in reset (see the OTA section). The highest OTA2 virtual-ground common mode at the phase ends over the 256 cycles is now 0.313 V at tt.
 
 Bottom-plate phases raced the comparator
    The first phase generator put phi2d only a few gate delays after phi2, so the comparator's latch could still change while the first integrator's DAC switches were closed. For a moment the PMOS switch to VREFP and the NMOS switch to VREFN on one bottom plate are then both on. The comparator now evaluates from the CLK falling edge, and phi2d follows through two RC stages, so D is settled before any DAC switch closes.
@@ -53,7 +49,13 @@ OTA and CMFB
 ------------
 
 Output common mode was open loop in reset
-   With the CMFB control node forced in reset, the output common mode had no feedback and railed, leaving Ci1 charged wrongly. The second stage is now diode-connected in reset. The output common mode is 0.36 to 0.46 V in reset and reaches 0.55 V about five cycles after reset falls.
+   With the CMFB control node forced in reset, the output common mode had no feedback and railed, leaving Ci1 charged wrongly. The first fix diode-connected the second stage in reset, which put the output common mode at 0.36 to 0.46 V and wrote that error into Ci1 and Ci2.
+
+CMFB preset sensed nothing
+   A CMFB held at its preset while the integrators are in reset senses nothing, and a preset made in power-down uses a bias that is off. Now, from PD falling until the phases start, the integrator holds the OTA outputs on VREFP and VREFN, the control node sits on nb and the sample capacitors on VREFP, VREFN and nb, so both capacitor pairs take their working charge from the running bias. For the following period the phases run, the integrator shorts the outputs, a switch shorts the first-stage outputs so that the differential path is held, and the CMFB alone sets the common mode.
+
+Second stage started from VSS after the preset
+   The first preset pulled the first-stage outputs to VSS, so that only M7's current ran through the preset switches. When the preset ended, the second stage had to slew back, and the output common mode ran up to 0.77 V for about half a period (0.24 V of error over the last period of reset at tt). The first-stage outputs now rest on a replica of the second stage's gate (a third of M6 fed by a third of M7), so M6 carries M7's current during the preset, the switches carry almost none, and the output common mode stays within 23 mV of 0.55 V through the handover in a 12 us run at tt.
 
 Triode nulling resistor
    A triode NMOS as the Miller nulling resistor varied about 3x with supply and threshold, which gave a flat loop gain and a 17 MHz crossover at ss_cold. It is now a 25 kohm rsil.
@@ -100,6 +102,9 @@ Clock generator
 Off PMOS leakage in the stacks
    The off PMOS in the NOR stacks leaked about 1.8 nA each at ff_hot. PMOS that are off in power-down use L = 0.2 um, and the block leakage fell from 14.4 to 10.9 nA.
 
+PD made a sequencer clock edge
+   The sequencer clock was nor(clkn, pd), so when PD fell while CLK was high it rose at the very moment PD released the flip-flops, and the count depended on picoseconds. A latch that PD sets off and that releases only while CLK is low now gates the sequencer clock, which is buffered into the flip-flops. The first edge after PD falls is the next CLK rising edge. The latch is clocked by clkn, which PD holds low, so nothing behind the CLK input gate toggles in power-down.
+
 Sequencer
 ---------
 
@@ -108,3 +113,9 @@ Synthesis with the buffer excluded
 
 Outputs seen as undriven
    Yosys ``check -assert`` saw the outputs as undriven until the Liberty file was read with ``read_liberty -lib`` first.
+
+Five flip-flops for the count
+   The Johnson count used five flip-flops, 160 of the whole circuit's 385 devices. With the clock-enable latch the reset release needs only one resynchronising stage, so four flip-flops in a shift chain give the phases on the second edge, the reset release on the third and READY on the fourth, each a whole period apart.
+
+Power-on with PD low
+   With PD low from power-on the flip-flops are never reset, so the chain counts through the supply ramp and READY can rise before VDD has settled. The restart bench shows READY 7.8 us after the start of a 10 us ramp at tt, and the OTA1 output common mode at 0.552 V 15 us later, so the bias and the CMFB start without a PD edge. A power-on reset of the sequencer is not part of the macro.
