@@ -1,9 +1,9 @@
 KIT = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 SEQUENCER = build/sequencer
 
-.PHONY: all sequencer test density clean
+.PHONY: all sequencer layout layout-plot test density clean
 
-all: sequencer
+all: sequencer layout
 
 sequencer: $(SEQUENCER)/reslume_sequencer.spice
 
@@ -15,6 +15,19 @@ $(SEQUENCER)/reslume_sequencer.json: rtl/reslume_sequencer.sv scripts/sequencer_
 $(SEQUENCER)/reslume_sequencer.spice: $(SEQUENCER)/reslume_sequencer.json scripts/sequencer_spice.py
 	python3 scripts/sequencer_spice.py $< $(KIT)/spice/sg13g2_stdcell.spice $@
 
+# OTA1 layout, and its schematic for LVS without the estimated wire loads
+LAYOUT = build/layout
+
+layout: $(LAYOUT)/reslume_ota.gds $(LAYOUT)/reslume_ota.spice
+
+$(LAYOUT)/reslume_ota.gds: layout/reslume_ota.py
+	mkdir -p $(LAYOUT)
+	$(PYTHON_EXE) layout/reslume_ota.py $@
+
+$(LAYOUT)/reslume_ota.spice: circuits/reslume_ota.spice
+	mkdir -p $(LAYOUT)
+	grep -v '^cw' $< > $@
+
 # measurement scripts
 test:
 	python3 -m pytest -q -p no:cacheprovider tests
@@ -24,4 +37,4 @@ density: sequencer
 	signoff sim signoff/reslume.toml density --corner tt --at input_fs=0.5 --samples 0
 
 clean:
-	rm -rf $(SEQUENCER)
+	rm -rf $(SEQUENCER) $(LAYOUT)
