@@ -28,6 +28,11 @@ $(LAYOUT)/reslume_ota.spice: circuits/reslume_ota.spice
 	mkdir -p $(LAYOUT)
 	grep -v '^cw' $< > $@
 
+layout-plot: doc/reslume_ota_layout.png
+
+doc/reslume_ota_layout.png: $(LAYOUT)/reslume_ota.gds layout/plot_layout.py
+	$(PYTHON_EXE) layout/plot_layout.py $< $@
+
 # measurement scripts
 test:
 	python3 -m pytest -q -p no:cacheprovider tests
