@@ -59,8 +59,10 @@ def via(bottom, top_layer, x, y):
     top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x - centre.x, y - centre.y)))
 
 
-# buses on Metal3 at the left edge, one for every net that leaves a row
-NETS = ["vss", "vdd", "outp", "outn", "x1", "x2", "nb", "vctrl", "tail", "ib", "xr", "tsp", "tsn", "bcm",
+# buses on Metal3 at the left edge, one for every net that leaves a row. VDD runs between X1
+# and X2, and each first-stage output runs beside the output it drives, so that their coupling
+# adds to the Miller capacitor and not across the pair.
+NETS = ["outp", "x1", "vdd", "x2", "outn", "vss", "nb", "tail", "vctrl", "ib", "xr", "tsp", "tsn", "bcm",
         "vrefp", "vrefn", "phi1", "phi1b", "phi2", "phi2b", "preset", "zero", "en", "inp", "inn"]
 PORTS = ["inp", "inn", "outp", "outn", "ib", "vrefp", "vrefn", "phi1", "phi1b", "phi2", "phi2b",
          "preset", "zero", "en", "vdd", "vss"]
@@ -69,9 +71,13 @@ BUS_X = {net: 0.5 + index * BUS for index, net in enumerate(NETS)}
 LEFT = BUS_X[NETS[-1]] + 4.0
 
 
+SPAN = {net: [] for net in NETS}
+
+
 def to_bus(net, x, y, layer="Metal2"):
     box(layer, BUS_X[net] - HALF, y - HALF, x, y + HALF)
     via(layer, "Metal3", BUS_X[net], y)
+    SPAN[net].append(y)
 
 
 class Row:
@@ -163,6 +169,7 @@ def miller(y, net):
     box("TopMetal1", BUS_X[net], middle - 0.82, plate.left + 3.0, middle + 0.82)
     via("Metal3", "Metal5", BUS_X[net], middle)
     via("Metal5", "TopMetal1", BUS_X[net], middle)
+    SPAN[net].append(middle)
     return plate
 
 
@@ -193,7 +200,7 @@ for net, track in channel.items():
 y = plate.top + 2.0
 
 # first-stage loads with md and mc, 2-finger units on a shared VSS, dummies at both ends
-loads = Row(y, "vss", ["x1", "x2", "nb"], ["nb", "vctrl", "vss"], 0.3)
+loads = Row(y, "vss", ["x1", "nb", "x2"], ["nb", "vctrl", "vss"], 0.3)
 units = [("x1", "nb"), ("x2", "nb"), ("nb", "nb"), ("x2", "nb"), ("x1", "nb"), ("nb", "vctrl"), ("x1", "nb"), ("x2", "nb")]
 stripes, gates = ["vss", "vss"], ["vss"]
 for drain, gate in units:
@@ -204,8 +211,8 @@ loads.finish("ptap1")
 
 # second stage M6 as ABBA, then the CMFB, preset and reset switches
 stage = Row(loads.top + 1.5, "vss",
-            ["outp", "outn", "tsp", "tsn", "bcm", "vctrl", "vrefn", "nb", "x1", "x2", "xr"],
-            ["x1", "x2", "xr", "phi1", "phi1b", "preset", "zero"], 1.5)
+            ["outp", "outn", "tsp", "tsn", "bcm", "vctrl", "vrefn", "nb", "x1", "xr", "x2"],
+            ["x1", "xr", "x2", "phi1", "phi1b", "preset", "zero"], 1.5)
 stage.mos("nmos", 3, 1.5, ["outp", "vss", "outn", "vss", "outp"], ["x1", "x2", "x2", "x1"])
 stage.mos("nmos", 3, 1.0, ["xr", "vss"], ["xr"])
 for l, stripes, gate in [(0.3, ["tsp", "outp"], "phi1"), (0.3, ["tsn", "outn"], "phi1"),
@@ -230,7 +237,7 @@ for l, stripes, gate in [(0.5, ["ib", "vdd"], "en"), (0.3, ["tsp", "outp"], "phi
     mirror.mos("pmos", l, 0.3, stripes, [gate])
 
 # input pair: 2-finger units ABBAABBA around shared tail stripes, dummies on the tail
-pair = Row(mirror.top + 0.5, None, ["tail", "x1", "x2"], ["inp", "inn", "tail"], 5.0)
+pair = Row(mirror.top + 0.5, None, ["x1", "tail", "x2"], ["inp", "tail", "inn"], 5.0)
 stripes, gates = ["tail", "tail"], ["tail"]
 for side in "ABBAABBA":
     stripes += ["x1" if side == "A" else "x2", "tail"]
@@ -254,13 +261,15 @@ for x in (LEFT - 0.5, ring - 1.0):
 box("NWell", LEFT - 1.5, well, ring + 1.5, ceiling + 2.0)
 height = ceiling + 3.0
 
-# buses, port pins and probe labels
+# buses, with port pins at the top edge; an inner net's bus spans only its own rows
 for net, x in BUS_X.items():
-    box("Metal3", x - HALF, 0.0, x + HALF, height)
+    low, high = min(SPAN[net] or [height - 2.0]) - HALF, max(SPAN[net] or [height]) + HALF
     if net in PORTS:
+        high = height
         box("Metal3.pin", x - HALF, height - 1.0, x + HALF, height)
+    box("Metal3", x - HALF, low, x + HALF, high)
     if net in PORTS or net in PROBES:
-        top.shapes(LAYER["Metal3.text"]).insert(db.DText(net, db.DTrans(x, height - 0.5)))
+        top.shapes(LAYER["Metal3.text"]).insert(db.DText(net, db.DTrans(x, high - 0.5)))
 
 target = sys.argv[1] if len(sys.argv) > 1 else "build/layout/reslume_ota.gds"
 os.makedirs(os.path.dirname(target), exist_ok=True)
