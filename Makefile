@@ -26,7 +26,7 @@ $(LAYOUT)/reslume_ota.gds: layout/reslume_ota.py
 
 $(LAYOUT)/reslume_ota.spice: circuits/reslume_ota.spice
 	mkdir -p $(LAYOUT)
-	grep -v '^cw' $< > $@
+	grep -vi '^cw' $< > $@
 
 layout-plot: doc/reslume_ota_layout.png
 
