@@ -70,6 +70,9 @@ for level in ["Metal2", "Metal3", "Metal4", "Metal5"]:
          wide_metal_worst_shortfall_um=0.02, **{f"wide_{key}_violations": 1})
 case("metal2_width_under_bound", lines("Metal2", 0.38, 5, 0.22, 0.2, 4))
 case("metal2_spaced", lines("Metal2", 0.40, 5, 0.25, 0.2, 4))
+case("metal2_run_short", lines("Metal2", 0.40, 5, 0.22, 0.2, 0.9))
+case("metal2_run_long", lines("Metal2", 0.40, 5, 0.22, 0.2, 1.1), wide_metal_violations=1,
+     wide_metal_worst_shortfall_um=0.02, wide_metal2_violations=1)
 
 # 0.6 um where width and run both pass 10 um
 case("metal1_huge", lines("Metal1", 10.5, 12, 0.5, 0.2, 11), wide_metal_violations=1,
@@ -78,6 +81,7 @@ case("metal2_huge", lines("Metal2", 10.5, 12, 0.5, 0.2, 11), wide_metal_violatio
      wide_metal_worst_shortfall_um=0.1, wide_metal2_violations=1)
 case("metal2_huge_narrower", lines("Metal2", 9.9, 12, 0.5, 0.2, 11))
 case("metal2_huge_run_short", lines("Metal2", 10.5, 12, 0.5, 0.2, 9.9))
+case("metal2_huge_spaced", lines("Metal2", 10.5, 12, 0.65, 0.2, 11))
 
 # 5 um beside TopMetal2 over 5 um, run over 50 um
 case("topmetal2_close", lines("TopMetal2", 6, 60, 4, 2, 55), wide_metal_violations=1,
