@@ -85,3 +85,23 @@ def test_netlist_missing(tmp_path):
     result = run(write("clean", tmp_path), "--netlist", str(tmp_path / "absent.spice"))
     assert result.returncode != 0
     assert result.stdout == ""
+
+
+def test_layer_numbers_agree_with_the_kit_drc_deck():
+    """The layer properties that the script reads against the kit's DRC layer definitions."""
+    import re
+    from layout_rules import LAYERS, kit_layers
+    deck = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech", "drc", "rule_decks",
+                        "layers_def.drc")
+    defined = {name: (int(layer), int(datatype)) for name, layer, datatype in
+               re.findall(r"^(\w+)_drw = get_polygons\((\d+), (\d+)\)", open(deck).read(), re.M)}
+    numbers = kit_layers()
+    for name in LAYERS:
+        assert numbers[name] == defined[name.lower()], name
+
+
+def test_kit_without_layer_file(tmp_path):
+    result = subprocess.run([sys.executable, SCRIPT, write("clean", tmp_path)], capture_output=True, text=True,
+                            env={**os.environ, "PDK_ROOT": str(tmp_path / "nokit")})
+    assert result.returncode != 0
+    assert result.stdout == ""
