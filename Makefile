@@ -1,9 +1,9 @@
 KIT = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 SEQUENCER = build/sequencer
 
-.PHONY: all sequencer test density mismatch crossings clean
+.PHONY: all sequencer layout layout-plot test density mismatch crossings clean
 
-all: sequencer
+all: sequencer layout
 
 sequencer: $(SEQUENCER)/reslume_sequencer.spice
 
@@ -14,6 +14,24 @@ $(SEQUENCER)/reslume_sequencer.json: rtl/reslume_sequencer.sv scripts/sequencer_
 
 $(SEQUENCER)/reslume_sequencer.spice: $(SEQUENCER)/reslume_sequencer.json scripts/sequencer_spice.py
 	python3 scripts/sequencer_spice.py $< $(KIT)/spice/sg13g2_stdcell.spice $@
+
+# OTA1 layout, and its schematic for LVS without the estimated wire loads
+LAYOUT = build/layout
+
+layout: $(LAYOUT)/reslume_ota.gds $(LAYOUT)/reslume_ota.spice
+
+$(LAYOUT)/reslume_ota.gds: layout/reslume_ota.py
+	mkdir -p $(LAYOUT)
+	$(PYTHON_EXE) layout/reslume_ota.py $@
+
+$(LAYOUT)/reslume_ota.spice: circuits/reslume_ota.spice
+	mkdir -p $(LAYOUT)
+	grep -vi '^cw' $< > $@
+
+layout-plot: doc/reslume_ota_layout.png
+
+doc/reslume_ota_layout.png: $(LAYOUT)/reslume_ota.gds layout/plot_layout.py
+	$(PYTHON_EXE) layout/plot_layout.py $< $@
 
 # measurement scripts
 test:
@@ -30,6 +48,7 @@ mismatch:
 	signoff run sweeps/mismatch.toml -j 2 -v --out $(MISMATCH); status=$$?; \
 	grep -H "offset_mv = " $(MISMATCH)/spec/*/tt_sample_*/run.log | sed 's|^$(MISMATCH)/spec/||; s|/run.log:| |' | sort -V; \
 	exit $$status
+
 # block benches at the crossings of the specification's ranges, outside CI
 CROSSING_BENCHES = bias_startup comparator clkgen ota1_loop ota2_loop
 CROSSING_CORNERS = ss_cold_typical,ff_hot_low,tt_passives_wcs,tt_passives_bcs
@@ -40,4 +59,4 @@ crossings: sequencer
 		-j 2 --out build/crossings > build/crossings.log 2>&1; status=$$?; cat build/crossings.log; exit $$status
 
 clean:
-	rm -rf $(SEQUENCER)
+	rm -rf $(SEQUENCER) $(LAYOUT)
