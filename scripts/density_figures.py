@@ -22,12 +22,22 @@ def common_mode(table, positive, negative, moment):
     return 0.5 * (value_at(time, table[positive], moment) + value_at(time, table[negative], moment))
 
 
-def cm_error_before(table, positive, negative, stop, length):
-    """Largest distance of the common mode from 0.55 V over the window that ends at stop."""
+def cm_error_in_reset(table, positive, negative, release, period, half):
+    """Largest distance of the common mode from 0.55 V at the phase ends of the last period before the release.
+
+    The phase ends are the CLK edges from the one that starts that period (where
+    the preset hands over) to the one just before the release. The common mode
+    is read there, as the integrators sample it, so the few-ns switching kicks
+    that follow each edge are not counted.
+    """
     time = table["time"]
-    start = stop - length
-    moments = [start] + [t for t in time if start < t < stop] + [stop]
-    return max(abs(common_mode(table, positive, negative, moment) - OUTPUT_CM) for moment in moments)
+    clk = table["v(clk)"]
+    start = release - 1.1 * period
+    ends = [edge for rising in (True, False) for edge in crossings(time, clk, half, rising, start=start)
+            if edge <= release]
+    if len(ends) < 3:
+        raise WaveformError("fewer than three phase ends in the last period before the reset release")
+    return max(abs(common_mode(table, positive, negative, end) - OUTPUT_CM) for end in ends)
 
 
 def density_figures(table, vdd, input_fs, cycles=CYCLES):
@@ -55,7 +65,8 @@ def density_figures(table, vdd, input_fs, cycles=CYCLES):
 
     density = ones / cycles
     # the CMFB must hold the shorted outputs for the whole period before the release
-    held = sequence["reset_release"] - BEFORE_RELEASE
+    release = sequence["reset_release"]
+    held = release - BEFORE_RELEASE
     period = edges[1] - edges[0]
     return {
         "ones_density": density,
@@ -65,8 +76,8 @@ def density_figures(table, vdd, input_fs, cycles=CYCLES):
         "run_delay_us": (sequence["run"] - pd_release) * 1e6,
         "o1_cm_at_release": common_mode(table, "v(xdut.o1p)", "v(xdut.o1n)", held),
         "o2_cm_at_release": common_mode(table, "v(xdut.o2p)", "v(xdut.o2n)", held),
-        "o1_cm_reset_error": cm_error_before(table, "v(xdut.o1p)", "v(xdut.o1n)", held, period),
-        "o2_cm_reset_error": cm_error_before(table, "v(xdut.o2p)", "v(xdut.o2n)", held, period),
+        "o1_cm_reset_error": cm_error_in_reset(table, "v(xdut.o1p)", "v(xdut.o1n)", release, period, half),
+        "o2_cm_reset_error": cm_error_in_reset(table, "v(xdut.o2p)", "v(xdut.o2n)", release, period, half),
         "o1_cm_at_ready": common_mode(table, "v(xdut.o1p)", "v(xdut.o1n)", ready),
         "undecided_samples": undecided,
         "vg2_cm_max": max(vg2_cm),

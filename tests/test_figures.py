@@ -45,6 +45,9 @@ def rising_edge(k):
 
 # density
 
+# READY 10 ns after a CLK rising edge, as the sequencer raises it
+READY_AT = FIRST_RISE + 7 * PERIOD + 10e-9
+
 def density_table(tmp_path, bits, ready_at, return_to_zero=False, run_at=None, release_at=None, vg2_slope=0.1):
     """DOUT holds bit k through rising edge k after READY; edge 0 is the first after READY.
 
@@ -85,13 +88,13 @@ def density_table(tmp_path, bits, ready_at, return_to_zero=False, run_at=None, r
 
 
 def test_density_three_quarters_at_half_scale(tmp_path):
-    ready_at = 14.0e-6
+    ready_at = READY_AT
     table = density_table(tmp_path, [1, 1, 1, 0] * 64, ready_at=ready_at)
     figures = density_figures(table, VDD, 0.5)
     assert figures["ones_density"] == pytest.approx(0.75)
     assert figures["ones_error"] == pytest.approx(0.0, abs=1e-12)
-    assert figures["wake_us"] == pytest.approx(12.99, abs=0.03)
-    assert figures["run_delay_us"] == pytest.approx(12.99 - 2 * PERIOD * 1e6, abs=0.03)
+    assert figures["wake_us"] == pytest.approx((READY_AT - 1.01e-6) * 1e6, abs=0.03)
+    assert figures["run_delay_us"] == pytest.approx((READY_AT - 2 * PERIOD - 1.01e-6) * 1e6, abs=0.03)
     assert figures["sequence_skips"] == 0
     assert figures["o1_cm_at_ready"] == pytest.approx(0.55)
     assert figures["undecided_samples"] == 0
@@ -99,7 +102,7 @@ def test_density_three_quarters_at_half_scale(tmp_path):
 
 def test_density_common_modes_at_release(tmp_path):
     # 0.52 V and 0.56 V while held, other values from the release on
-    table = density_table(tmp_path, [1, 0] * 128, ready_at=14.0e-6)
+    table = density_table(tmp_path, [1, 0] * 128, ready_at=READY_AT)
     figures = density_figures(table, VDD, 0.0)
     assert figures["o1_cm_at_release"] == pytest.approx(0.52, abs=1e-6)
     assert figures["o2_cm_at_release"] == pytest.approx(0.56, abs=1e-6)
@@ -108,11 +111,12 @@ def test_density_common_modes_at_release(tmp_path):
 
 
 @pytest.mark.parametrize("excursion", [0.08, -0.05])
-def test_density_common_mode_error_in_reset(tmp_path, excursion):
-    # an excursion of the OTA1 output common mode early in the last period of reset
-    release = 14.0e-6 - PERIOD
-    table = density_table(tmp_path, [1, 0] * 128, ready_at=14.0e-6)
-    bump = (release - 0.9 * PERIOD, release - 0.8 * PERIOD)
+def test_density_common_mode_error_at_phase_end(tmp_path, excursion):
+    # an excursion of the OTA1 output common mode over the CLK falling edge in
+    # the middle of the last period of reset
+    release = READY_AT - PERIOD
+    table = density_table(tmp_path, [1, 0] * 128, ready_at=READY_AT)
+    bump = (release - 0.6 * PERIOD, release - 0.4 * PERIOD)
     for name in ("v(xdut.o1p)", "v(xdut.o1n)"):
         table[name] = [v + (excursion if bump[0] <= t < bump[1] else 0.0) for t, v in zip(table["time"], table[name])]
     figures = density_figures(table, VDD, 0.0)
@@ -120,30 +124,49 @@ def test_density_common_mode_error_in_reset(tmp_path, excursion):
     assert figures["o2_cm_reset_error"] == pytest.approx(0.01, abs=1e-6)
 
 
+def test_density_common_mode_kick_between_phase_ends(tmp_path):
+    # a switching kick a quarter period after an edge is not a phase end
+    release = READY_AT - PERIOD
+    table = density_table(tmp_path, [1, 0] * 128, ready_at=READY_AT)
+    kick = (release - 0.3 * PERIOD, release - 0.2 * PERIOD)
+    table["v(xdut.o2p)"] = [v + (0.2 if kick[0] <= t < kick[1] else 0.0) for t, v in zip(table["time"], table["v(xdut.o2p)"])]
+    assert density_figures(table, VDD, 0.0)["o2_cm_reset_error"] == pytest.approx(0.01, abs=1e-6)
+
+
 def test_density_common_mode_error_before_window(tmp_path):
     # an excursion more than a period before the release is not counted
-    release = 14.0e-6 - PERIOD
-    table = density_table(tmp_path, [1, 0] * 128, ready_at=14.0e-6)
+    release = READY_AT - PERIOD
+    table = density_table(tmp_path, [1, 0] * 128, ready_at=READY_AT)
     table["v(xdut.o1p)"] = [v + (0.2 if t < release - 1.2 * PERIOD else 0.0) for t, v in zip(table["time"], table["v(xdut.o1p)"])]
     assert density_figures(table, VDD, 0.0)["o1_cm_reset_error"] == pytest.approx(0.03, abs=1e-6)
+
+
+def test_density_common_mode_read_at_handover(tmp_path):
+    # the edge that starts the last period of reset is read too
+    release = READY_AT - PERIOD
+    table = density_table(tmp_path, [1, 0] * 128, ready_at=READY_AT)
+    window = (release - PERIOD - 0.05 * PERIOD, release - PERIOD + 0.05 * PERIOD)
+    table["v(xdut.o2n)"] = [v - (0.1 if window[0] <= t < window[1] else 0.0) for t, v in zip(table["time"], table["v(xdut.o2n)"])]
+    assert density_figures(table, VDD, 0.0)["o2_cm_reset_error"] == pytest.approx(0.04, abs=1e-6)
 
 
 @pytest.mark.parametrize("slope", [0.1, -0.1])
 def test_density_vg2_extremes(tmp_path, slope):
     # the common mode moves 0.1 V a millisecond from 0.31 V, read at every phase end after READY
-    ready_at = 14.0e-6
+    ready_at = READY_AT
     table = density_table(tmp_path, [1, 1, 1, 0] * 64, ready_at=ready_at, vg2_slope=slope)
     figures = density_figures(table, VDD, 0.5)
-    first_edge = rising_edge(math.ceil((ready_at - FIRST_RISE) / PERIOD))
-    last_edge = first_edge + 255 * PERIOD
-    high, low = (last_edge, first_edge) if slope > 0 else (first_edge, last_edge)
+    # READY follows rising edge 7, so the first phase end is the falling edge after it
+    first_end = rising_edge(7) + PERIOD / 2
+    last_edge = rising_edge(8) + 255 * PERIOD
+    high, low = (last_edge, first_end) if slope > 0 else (first_end, last_edge)
     assert figures["vg2_cm_max"] == pytest.approx(0.31 + slope * 1e3 * high, abs=1e-6)
     assert figures["vg2_cm_min"] == pytest.approx(0.31 + slope * 1e3 * low, abs=1e-6)
 
 
 def test_density_vg2_read_at_phi1_end(tmp_path):
     # a 0.1 V bump around every CLK falling edge only, which readings at the rising edges miss
-    table = density_table(tmp_path, [1, 0] * 128, ready_at=14.0e-6, vg2_slope=0.0)
+    table = density_table(tmp_path, [1, 0] * 128, ready_at=READY_AT, vg2_slope=0.0)
 
     def bump(t):
         phase = (t - FIRST_RISE) % PERIOD
@@ -156,33 +179,33 @@ def test_density_vg2_read_at_phi1_end(tmp_path):
 
 
 def test_density_sequence_release_with_ready(tmp_path):
-    table = density_table(tmp_path, [1, 0] * 128, ready_at=14.0e-6, release_at=14.0e-6)
+    table = density_table(tmp_path, [1, 0] * 128, ready_at=READY_AT, release_at=READY_AT)
     assert density_figures(table, VDD, 0.0)["sequence_skips"] == 2
 
 
 def test_density_sequence_early_phases(tmp_path):
     # phases started 0.2 us after PD falls, less than half a period
-    table = density_table(tmp_path, [1, 0] * 128, ready_at=14.0e-6, run_at=1.21e-6)
+    table = density_table(tmp_path, [1, 0] * 128, ready_at=READY_AT, run_at=1.21e-6)
     figures = density_figures(table, VDD, 0.0)
     # run to release is then also far from one period
     assert figures["sequence_skips"] == 2
 
 
 def test_density_sequence_without_release(tmp_path):
-    table = density_table(tmp_path, [1, 0] * 128, ready_at=14.0e-6)
+    table = density_table(tmp_path, [1, 0] * 128, ready_at=READY_AT)
     table["v(xdut.int_rst)"] = [VDD] * len(table["time"])
     with pytest.raises(WaveformError, match="integrator reset"):
         density_figures(table, VDD, 0.0)
 
 
 def test_density_error_sign_of_input(tmp_path):
-    table = density_table(tmp_path, [1, 1, 1, 0] * 64, ready_at=14.0e-6)
+    table = density_table(tmp_path, [1, 1, 1, 0] * 64, ready_at=READY_AT)
     assert density_figures(table, VDD, -0.5)["ones_error"] == pytest.approx(0.5)
 
 
 def test_density_counts_each_cycle_once(tmp_path):
     bits = [1] * 200 + [0] * 56
-    table = density_table(tmp_path, bits, ready_at=14.0e-6)
+    table = density_table(tmp_path, bits, ready_at=READY_AT)
     figures = density_figures(table, VDD, 0.5)
     assert figures["ones_density"] == pytest.approx(200 / 256)
     assert figures["ones_error"] == pytest.approx(200 / 256 - 0.75)
@@ -190,24 +213,24 @@ def test_density_counts_each_cycle_once(tmp_path):
 
 def test_density_reads_rising_edges(tmp_path):
     # DOUT is high only near rising edges, so reading at falling edges would count none
-    table = density_table(tmp_path, [1, 0] * 128, ready_at=14.0e-6, return_to_zero=True)
+    table = density_table(tmp_path, [1, 0] * 128, ready_at=READY_AT, return_to_zero=True)
     assert density_figures(table, VDD, 0.0)["ones_density"] == pytest.approx(0.5)
 
 
 def test_density_ignores_bits_before_ready(tmp_path):
-    table = density_table(tmp_path, [0] * 256, ready_at=14.0e-6)
-    table["v(dout)"] = [VDD if t < 14.0e-6 else v for t, v in zip(table["time"], table["v(dout)"])]
+    table = density_table(tmp_path, [0] * 256, ready_at=READY_AT)
+    table["v(dout)"] = [VDD if t < READY_AT else v for t, v in zip(table["time"], table["v(dout)"])]
     assert density_figures(table, VDD, 0.0)["ones_density"] == pytest.approx(0.0)
 
 
 def test_density_too_few_cycles(tmp_path):
-    table = density_table(tmp_path, [1] * 100, ready_at=14.0e-6)
+    table = density_table(tmp_path, [1] * 100, ready_at=READY_AT)
     with pytest.raises(WaveformError, match="CLK rising edges"):
         density_figures(table, VDD, 0.5)
 
 
 def test_density_without_ready(tmp_path):
-    table = density_table(tmp_path, [1] * 256, ready_at=14.0e-6)
+    table = density_table(tmp_path, [1] * 256, ready_at=READY_AT)
     table["v(ready)"] = [0.0] * len(table["time"])
     with pytest.raises(WaveformError, match="READY"):
         density_figures(table, VDD, 0.5)
