@@ -1,5 +1,11 @@
 OTA1 loop gain in its integrating phase (phi2), differential and common mode
 
+* The integrator cells are the OTA's feedback network and load. The OTA1
+* configuration draws only the OTA, so there these includes bring them in as
+* schematics, and where they are listed cells signoff supplies them instead.
+.include circuits/reslume_int1.spice
+.include circuits/reslume_int2.spice
+
 * supplies and references
 vvdd vdd 0 {vdd}
 vvrp vrefp_source 0 0.8

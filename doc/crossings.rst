@@ -39,7 +39,7 @@ The design has no bipolar device, so hbt is left typical.
 Results
 -------
 
-Every figure below comes from the schematic (no block is drawn yet) and from one run of ``make crossings`` in a clean export of commit 45ba8c8. Every row is met at every crossing.
+Every figure below comes from one run of ``make crossings`` on the circuits of this commit, with both OTAs as their extracted layout and every other block as its schematic. Every row is met at every crossing.
 
 .. list-table:: Rows at the crossings
    :header-rows: 1
@@ -53,33 +53,33 @@ Every figure below comes from the schematic (no block is drawn yet) and from one
    * - ota1_dc_gain (ota1_loop)
      - at least 60 dB
      - 70.9
-     - 68.0
+     - 68.1
      - 70.6
      - 70.6
    * - ota1_phase_margin (ota1_loop)
      - at least 55 deg
-     - 75.6
-     - 74.8
-     - 80.9
-     - 67.9
+     - 73.6
+     - 72.6
+     - 78.8
+     - 65.6
    * - ota1_cm_phase_margin (ota1_loop)
      - at least 45 deg
-     - 61.4
-     - 62.2
+     - 62.3
+     - 63.2
      - 65.3
-     - 58.3
+     - 60.6
    * - ota2_phase_margin (ota2_loop)
      - at least 55 deg
-     - 69.7
-     - 70.2
-     - 74.7
-     - 65.3
+     - 69.2
+     - 69.5
+     - 74.1
+     - 64.3
    * - ota2_cm_phase_margin (ota2_loop)
      - at least 45 deg
-     - 66.9
-     - 67.7
-     - 71.3
-     - 63.7
+     - 62.6
+     - 63.8
+     - 66.8
+     - 60.3
    * - bias_startup (bias_startup)
      - at most 5 us
      - 0.42
@@ -151,7 +151,7 @@ The comparator bench carries no row. Its figures and a few others that show how 
      - 0.32
      - 0.32
 
-The passives move the blocks most. The rsil resistor of the constant-gm bias sets the OTA currents, which range from 1.66 uA (res wcs) to 2.49 uA (res bcs) for OTA1 against 2 uA at tt, and the RC stages of the phase generator set the non-overlap, which is shortest with bcs passives (8.05 ns against 9.57 ns at tt). The lowest margins of both OTA loops are at tt_passives_bcs, where the smaller capacitors raise the crossover (OTA1 2.32 MHz against 2.16 MHz at tt). The fast corner at low supply gives the lowest OTA1 gain (68.0 dB) and most of the clock generator's leakage at the fast sign-off corner (10.7 nA against 12.7 nA at ff_hot). The tt and ff_hot figures in this paragraph come from single runs of the same benches, ``signoff sim signoff/reslume.toml BENCH --corner tt`` (and ``ff_hot``).
+The passives move the blocks most. The rsil resistor of the constant-gm bias sets the OTA currents, which range from 1.66 uA (res wcs) to 2.49 uA (res bcs) for OTA1 against 2 uA at tt, and the RC stages of the phase generator set the non-overlap, which is shortest with bcs passives (8.05 ns against 9.57 ns at tt). The lowest margins of both OTA loops are at tt_passives_bcs, where the smaller capacitors raise the crossover (OTA1 2.29 MHz against 2.14 MHz at tt). The fast corner at low supply gives the lowest OTA1 gain (68.1 dB) and most of the clock generator's leakage at the fast sign-off corner (10.7 nA against 12.7 nA at ff_hot). The tt and ff_hot figures in this paragraph come from single runs of the same benches, ``signoff sim signoff/reslume.toml BENCH --corner tt`` (and ``ff_hot``).
 
 Bias current in the loop benches
 --------------------------------
@@ -192,9 +192,9 @@ Note that the two loop benches feed the OTA from an ideal reference current (2 u
      - 69.4
      - 65.6
 
-With bcs passives the larger current raises the margins (OTA1 72.7 deg against 67.9 deg with the ideal 2 uA), which points to a second pole that moves with the current. OTA1 then draws 27.6 uA from VDD against 22.2 uA at tt.
+With bcs passives the larger current raises the margins (OTA1 72.7 deg against 67.9 deg with the ideal 2 uA), which points to a second pole that moves with the current. OTA1 then draws 27.6 uA from VDD against 22.2 uA at tt. These diagnostic runs were made on the schematic OTA before its preset replica was added, which draws 2 uA more in OTA1 (24.2 uA at tt); they were not repeated.
 
 Not run
 -------
 
-The whole-circuit benches (density and power) were not run at the crossings, so the ones density, the wake time, the active power and the power-down current of the whole macro are known only at the sign-off corners. The sequencer's kit cells are in none of the block benches. The crossings were run without mismatch and on the schematic only.
+The whole-circuit benches (density and power) were not run at the crossings, so the ones density, the wake time, the active power and the power-down current of the whole macro are known only at the sign-off corners. The sequencer's kit cells are in none of the block benches. The crossings were run without mismatch.

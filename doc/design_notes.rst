@@ -10,7 +10,7 @@ The whole circuit holds 381 MOS devices: the sequencer's kit cells 154, the cloc
 
 The CPU time of one density run at tt, with the ramped bench edges, was 1,150 CPU-s for the first circuit (385 devices) and 1,210 CPU-s for the present one, each measured as the user time of two runs side by side (``signoff sim signoff/reslume.toml density --corner tt``, both inputs, 20 minutes of wall time). Both are over the budget of 12 CPU-min (720 s), which stays open.
 
-The power-down current at ff_hot is 127.8 nA (power bench, schematic), against 200 nA: 117.0 nA from VDD and 10.7 nA from the references. The first circuit drew 148.5 nA. The active power at tt is 44.5 uW.
+The power-down current at ff_hot is 128.9 nA (power bench, both OTAs extracted), against 200 nA: 117.4 nA from VDD and 11.4 nA from the references. The first circuit drew 148.5 nA. The active power at tt is 48.3 uW, of which the preset replicas of the two OTAs take about 3.6 uW.
 
 Whole circuit
 -------------
@@ -25,7 +25,10 @@ Whole-circuit runs stopped at clock edges
    With ``pulse`` sources the whole-circuit transients stopped with ``timestep too small`` 2 to 3 ns into a CLK edge, about once per 100 us at tt, and always named node VREFP, which says nothing about the cause. Shunts, gmin, Newton iterations, pivot tolerances, trapezoidal integration, KLU, current tolerances, reltol, plain resistors and pin wiring each failed or only moved the stop. Every 5 ns bench edge (CLK and PD) is now a linear PWL ramp with a breakpoint every 0.5 ns, repeated each period, which bounds the solver's step across the edge. The edge time, the 200 ohm source and the 50 fF pin wiring are unchanged. With it both tt runs of the first circuit ran their 517 us (ones densities 0.75 and 0.2461, READY 11.71 us after PD), and so does every density, power and restart run of the present circuit. The kit's models are used unchanged.
 
 OTA2 virtual ground climbed
-   In the first circuit the OTA2 virtual-ground common mode climbed to 0.44 V at tt over the 256 cycles. The OTA outputs sat at 0.36 to 0.46 V in reset, where the second stage was diode-connected, so Ci2 stored a common-mode error, and in phi1 only the Cd2 unit that moved pulled it back, since the resting unit and Cs2's shorted bottom plates floated. Each Cd2 unit now sits on a reference in both phases, and the outputs are held at 0.55 V in reset (see the OTA section). The highest OTA2 virtual-ground common mode at the phase ends over the 256 cycles is now 0.313 V at tt.
+   In the first circuit the OTA2 virtual-ground common mode climbed to 0.44 V at tt over the 256 cycles. The OTA outputs sat at 0.36 to 0.46 V in reset, where the second stage was diode-connected, so Ci2 stored a common-mode error, and in phi1 only the Cd2 unit that moved pulled it back, since the resting unit and Cs2's shorted bottom plates floated. Each Cd2 unit now sits on a reference in both phases, and the outputs are held at 0.55 V in reset (see the OTA section). The highest OTA2 virtual-ground common mode at the phase ends over the 256 cycles is now 0.313 V at tt with the schematic OTA.
+
+OTA2 virtual ground with the drawn OTA (open)
+   With both OTAs as their extracted layout, the OTA2 virtual-ground common mode climbs over about 40 cycles to 0.339 V at tt and 0.351 to 0.355 V at ff_hot, over the project's 0.35 V row at ff_hot. Diagnostic 120 us runs at ff_hot with a copy of the extracted netlist took it apart: removing the coupling between nb and x1 or x2 changed nothing (0.351 V), removing the couplings of the CMFB sample plates tsp and tsn gave 0.345 V, and removing every signal-to-signal coupling capacitor gave 0.320 V. The drawn cell couples the two halves unequally (outn to tail 7.7 fF with no outp counterpart, outn to tsp 14 fF, phi1 to x2 7.1 fF), which turns the output swing and the phase edges into a common-mode charge on the inputs each cycle. A 200 fF restore capacitor on each Int2 top plate, which doubles the pull of Cd2 toward VREFN, only moved it to 0.3495 V, so it was not kept. The fix belongs in the layout, with the coupling of each half made equal, and the row stays pending until then.
 
 Bottom-plate phases raced the comparator
    The first phase generator put phi2d only a few gate delays after phi2, so the comparator's latch could still change while the first integrator's DAC switches were closed. For a moment the PMOS switch to VREFP and the NMOS switch to VREFN on one bottom plate are then both on. The comparator now evaluates from the CLK falling edge, and phi2d follows through two RC stages, so D is settled before any DAC switch closes.
@@ -78,6 +81,12 @@ Loop bench latched at ss_cold
 Loop bench DC paths
    The 1 Tohm paths planned for the loop benches move the virtual grounds by volts, because the gate tunnelling current of the input pair is 40 pA at tt and 160 pA at ff_hot. The benches set DC through 1e12 H chokes instead, which are open above 1 Hz. The CMFB control node gets its DC from a bench source that follows the output common mode, as the switching sample capacitors would.
 
+Loop benches drifted from the circuits
+   The loop benches copied the integrator devices by hand, and their Cs2 sampling gate and Int2 top-plate switch had drifted from the cells. They now instantiate ``reslume_int1`` and ``reslume_int2`` (and the comparator as OTA2's load) with static phase levels and break the loop between the integrator's virtual-ground port and the OTA input. The hand-added 100 fF and 300 fF wire loads that no cell carried went with them, which raised OTA2's margin by about 2.5 deg.
+
+Loop benches under mismatch
+   Both virtual grounds sat on one 0.3 V choke source, so the differential loop was open at DC and a mismatch sample drove the outputs to the OTA gain times its offset. The DC gain then read 52.8 to 53.3 dB in some tt samples. The choke sources now follow the output difference at DC, which leaves the nominal figures unchanged and gives 70.57 to 70.76 dB (OTA1) and 71.78 to 71.90 dB (OTA2) in four tt samples.
+
 Comparator
 ----------
 
@@ -96,11 +105,37 @@ Gate leakage in clear
 Offset defeated the 1 mV test
    The +/-1 mV decision checks failed whenever the mismatch offset passed 1 mV. The comparator bench now ramps the input to find the offset and tests +/-1 mV about it.
 
+Offsets
+-------
+
+``make mismatch`` runs 32 fixed-seed mismatch samples at tt of the comparator bench and of ``ota_offset``, a bench of both OTAs (2 uA and 1 uA) with their CMFB in a DC feedback that holds the outputs at balance, so the input difference is the input-referred offset. The figures come from the schematic, from one run of the target (476 s on two cores).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Mean
+     - Sigma
+   * - Comparator offset
+     - 0.211 mV
+     - 1.793 mV
+   * - OTA1 input offset (2 uA)
+     - 0.096 mV
+     - 0.623 mV
+   * - OTA2 input offset (1 uA)
+     - -0.086 mV
+     - 0.592 mV
+
+With no mismatch the bench gives offsets under 1e-9 mV, and with a known 2 mV or -0.5 mV in series with the input it reads exactly that, which ``tests/test_offset_bench.py`` checks. The comparator bench finds its offset with 0.5 mV steps, so its values lie on a 0.25 mV grid, which adds about 0.14 mV in quadrature to its sigma.
+
 Clock generator
 ---------------
 
 Off PMOS leakage in the stacks
    The off PMOS in the NOR stacks leaked about 1.8 nA each at ff_hot. PMOS that are off in power-down use L = 0.2 um, and the block leakage fell from 14.4 to 10.9 nA.
+
+Clock-generator bench measured nothing
+   An ``if`` on a string inside a ``foreach`` in the bench's control block never ran its ``let``, so the release measurements found no vector. The three PD releases are now written out as separate measurement blocks.
 
 PD made a sequencer clock edge
    The sequencer clock was nor(clkn, pd), so when PD fell while CLK was high it rose at the very moment PD released the flip-flops, and the count depended on picoseconds. A latch that PD sets off and that releases only while CLK is low now gates the sequencer clock, which is buffered into the flip-flops. The first edge after PD falls is the next CLK rising edge. The latch is clocked by clkn, which PD holds low, so nothing behind the CLK input gate toggles in power-down.
@@ -119,3 +154,24 @@ Five flip-flops for the count
 
 Power-on with PD low
    With PD low from power-on the flip-flops are never reset, so the chain counts through the supply ramp and READY can rise before VDD has settled. The restart bench shows READY 7.8 us after the start of a 10 us ramp at tt, and the OTA1 output common mode at 0.552 V 15 us later, so the bias and the CMFB start without a PD edge. A power-on reset of the sequencer is not part of the macro.
+
+OTA1 layout
+-----------
+
+Magic crashed on the load array
+   Magic 8.3 crashed in its extraction on the first-stage load array, where one poly strap tied ten fingers of L = 8 um next to a separate dummy finger. Gate straps now cover at most two fingers each and are joined on Metal2.
+
+Gate straps overlapped the active area
+   The straps were placed from the PCell's bounding box, which holds its N-well or poly overhang, so the poly bars crossed the active area. LVS saw wrong W/L and inp shorted to x1. The straps are now placed from the bottom of the source and drain stripes.
+
+Minimum-area errors in via stacks
+   The middle levels of via stacks broke the 0.144 um^2 minimum area on Metal2 to Metal4. Those levels now get 0.4 um square pads.
+
+Tie-ring corners
+   Where the ntap strips of the N-well ring abutted at the corners, contact spacing and Metal1 notch errors appeared. The side strips stop 0.6 um short, and patches with no contacts join the corners. The VDD rail also entered the ring's Metal1 by only 0.03 um and is now drawn at the strip centre.
+
+Coupling between the first-stage outputs
+   Adjacent buses and tracks gave 59 fF from x1 to x2. A VDD bus between them, quiet nets in the channels and trimmed buses bring it to 10 fF, and the ff_hot phase margin of the extracted loop rose from 63.3 to 65.1 deg.
+
+Rule-check bench refused
+   signoff refused the command bench of the rule script because it never read the netlist of the cell it measures. The script now takes ``--netlist`` and fails unless that netlist holds the checked cell.

@@ -81,7 +81,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - The OTA2 virtual-ground common mode climbed to 0.44 V at tt, because the outputs sat at 0.36 to 0.46 V in reset with the second stage diode-connected, and only the moving Cd2 unit pulled the common mode back in phi1.
      - serious
      - The CMFB holds the shorted outputs at 0.55 V in reset, and each Cd2 unit sits on a reference in both phases.
-     - Own rows ``ota2_vg_cm_high`` and ``ota2_vg_cm_low`` (read at the end of both phases)
+     - Own rows ``ota2_vg_cm_high`` and ``ota2_vg_cm_low`` (read at the end of both phases); the high row is met at tt and ss_cold and missed at ff_hot (0.355 V) with the drawn OTA, and stays pending
    * - RV-3
      - The loop benches copied the integrator devices by hand and had drifted from the circuits.
      - minor

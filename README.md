@@ -13,8 +13,9 @@ VINP/VINN --[TG]--Cs1--+--[OTA1]--+--[TG]--Cs2--+--[OTA2]--+--> [double-tail com
 VREFP/VREFN --[DAC]----+          |  Cd2 --[DAC]+          |                 |
                  ^                                                           |
                  +------------------------ D --------------------------------+
-CLK --> NOR with PD --> non-overlap phases (phi1, phi1d, phi2, phi2d, comparator clock)
-PD  --> sequencer (kit cells) --> bias enable, phase run, integrator reset, READY
+CLK --> NOR with PD --> clock-enable latch --> non-overlap phases (phi1, phi1d, phi2, phi2d, comparator clock)
+                                           --> sequencer clock
+PD  --> sequencer (four kit flip-flops) --> bias enable, CMFB preset, phase run, integrator reset, READY
         constant-gm bias (rsil) --> OTA1 2 uA, OTA2 1 uA reference currents
 ```
 
@@ -30,35 +31,59 @@ PD  --> sequencer (kit cells) --> bias enable, phase run, integrator reset, READ
 
 The circuits are hand-written SPICE under `circuits/`, one block a file. The sequencer is SystemVerilog (`rtl/`), synthesised by Yosys to the kit's standard cells, and simulated as their transistors. The benches are ngspice decks under `benches/`.
 
+## Power-up
+
+PD resets the four flip-flops of the sequencer and enables the bias as soon as it falls. Until the phases start, the OTA outputs are held on VREFP and VREFN and the CMFB capacitors take their working charge from the running bias. The sequencer clock comes through a latch that releases only while CLK is low, so PD's release never makes a clock edge. The phases start on the second CLK rising edge after the release, the integrators leave reset one period later with the CMFB holding the shorted outputs at 0.55 V, and READY rises one period after that, 7.8 us after PD falls at the slowest phase.
+
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet) and from the sign-off run of a clean clone (`.ci/run`, `signoff run signoff/reslume.toml`). The model and the logic rows are not built yet, and the whole-circuit density runs do not finish (see below). `signoff/pending` lists everything that is open.
+The figures below come from `signoff sim signoff/reslume.toml BENCH` runs of this commit's circuits, one bench at a time at each corner (the density bench with `--samples 4`, which adds the four mismatch samples at tt). Both OTAs run as their extracted layout and every other block as its schematic. The model and the logic rows are not built yet. `signoff/pending` lists everything that is open.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| OTA1 DC gain in its phi2 loop | >= 60 dB | 70.6 dB | 70.9 dB | 69.1 dB |
-| OTA1 phase margin | >= 55 deg | 74.5 deg | 81.9 deg | 67.7 deg |
-| OTA1 CMFB phase margin | >= 45 deg | 61.8 deg | 64.8 deg | 58.8 deg |
-| OTA2 phase margin in its phi1 loop | >= 55 deg | 70.0 deg | 74.2 deg | 65.4 deg |
-| OTA2 CMFB phase margin | >= 45 deg | 67.6 deg | 70.5 deg | 64.1 deg |
+| Ones-density error at +/-0.5 FS, 256 cycles after READY | <= 0.01 (tt), 0.02 | 0 and 0.0039 | 0.0039 and 0.0039 | 0 and 0.0039 |
+| Ones-density error, 4 mismatch samples at tt, both inputs | <= 0.02 | 0.0039 in all 8 | | |
+| Power-down release to READY | <= 15 us | 7.80 us | 7.80 us | 7.80 us |
+| OTA1 DC gain in its phi2 loop (extracted) | >= 60 dB | 70.6 dB | 70.9 dB | 69.1 dB |
+| OTA1 phase margin (extracted) | >= 55 deg | 72.3 deg | 80.1 deg | 65.3 deg |
+| OTA1 CMFB phase margin (extracted) | >= 45 deg | 62.9 deg | 64.7 deg | 61.1 deg |
+| OTA2 phase margin in its phi1 loop (extracted) | >= 55 deg | 69.2 deg | 73.9 deg | 64.4 deg |
+| OTA2 CMFB phase margin (extracted) | >= 45 deg | 63.6 deg | 65.7 deg | 60.9 deg |
 | Bias start-up to within 5 % | <= 5 us | 0.30 us | 0.43 us | 0.27 us |
-| Power-down current (VDD, references and inputs) | <= 200 nA at ff_hot | | | 148.5 nA |
-| Active power | <= 150 uW at tt | 44.5 uW | | |
-| Clock generator leakage in power-down | <= 30 nA | 0.45 nA | 0.06 nA | 10.9 nA |
-| Ones-density error at +/-0.5 FS, 256 cycles | <= 0.01 (tt), 0.02 | not measured | 0.0039 and 0 | not measured |
-| Power-down release to READY | <= 15 us | not measured | 11.71 us | not measured |
-| Ones-density error, tt mismatch samples 2 and 3 at +0.5 FS | <= 0.02 | 0 and 0 | | |
-| Power-down release to READY, same two samples | <= 15 us | 11.71 us | | |
+| Power-down current (VDD, references and inputs) | <= 200 nA at ff_hot | | | 128.9 nA |
+| Active power | <= 150 uW at tt | 48.3 uW | | |
 
-The whole-circuit density runs stop in ngspice with `timestep too small` before their 256 cycles, at the typical corner after 128.9 us (+0.5 FS) and 137.7 us (-0.5 FS), in six of the eight mismatch runs, and at ff_hot after 245.1 us and 201.2 us. Both runs at ss_cold finish. The two mismatch runs that finish count a ones density of exactly 0.75, but they also show the OTA2 virtual ground climbing to 0.45 V, over the project's own 0.35 V row. An earlier run of the whole circuit at tt and +0.5 FS, with a first-cut phase generator, reached its 256 cycles with a ones density of exactly 0.75 and READY 13.66 us after PD fell. With the kit's MOS gate-current switch off, in a diagnostic copy of the model parameters and not in sign-off, both nominal tt runs finish with a ones-density error of 0. `doc/design_notes.rst` records what was tried.
+The project's own rows, for the cases found in the design reviews:
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| OTA2 virtual-ground common mode, highest at a phase end | <= 0.35 V | 0.339 and 0.341 V | 0.326 and 0.328 V | 0.351 and 0.355 V (missed) |
+| OTA2 virtual-ground common mode, lowest at a phase end | >= 0.25 V | 0.291 V | 0.293 V | 0.287 V |
+| OTA1 and OTA2 output common mode in the last period of reset, from 0.55 V | <= 30 mV | 8 mV | 6 mV | 11 mV |
+| Power-up steps out of place, PD released while CLK is high | 0 | 0 | 0 | 0 |
+| Power-up steps out of place, PD released 5 ns before a CLK rising edge | 0 | 0 | 0 | 0 |
+| READY falling after PD rises, 1 us pulse | <= 50 ns | 1.4 ns | 2.1 ns | 1.0 ns |
+| End of a 1 us PD pulse to READY | <= 15 us | 5.87 us | 5.87 us | 5.87 us |
+| Start of a 10 us VDD ramp with PD low to READY | <= 25 us | 7.8 us | 9.8 us | 7.8 us |
+| OTA1 output common mode after that power-on | 0.5 to 0.6 V | 0.538 V | 0.548 V | 0.547 V |
+| Power-down current from VREFP and VREFN | <= 20 nA at ff_hot | | | 11.4 nA |
+| DOUT in power-down | <= 0.1 V at ff_hot | | | 1.2 uV |
+| Clock generator leakage in power-down | <= 30 nA | 0.54 nA | 0.08 nA | 12.7 nA |
+| Clock-generator PD releases with a sequencer edge of their own | 0 | 0 | 0 | 0 |
+
+The OTA2 virtual-ground common mode climbs to 0.355 V at ff_hot, over the project's 0.35 V row, with the drawn OTA. With the schematic OTA the same run stays at 0.313 V at tt, and with the signal-to-signal coupling capacitors of the extracted OTA removed it stays at 0.320 V at ff_hot, so the cause is coupling in the drawn cell (`doc/design_notes.rst`). The row stays open.
+
+The drawn OTA1 with its CMFB has its own configuration, `signoff/ota1.toml`, with zero DRC errors, an LVS match, the three locked loop rows on the extracted cell at every corner and two own rule checks. Its run of this commit (`signoff run signoff/ota1.toml`) ended in SIGNOFF PASS, with 70.6, 70.9 and 69.1 dB, 72.3, 80.1 and 65.3 deg, and 62.9, 64.7 and 61.1 deg at tt, ss_cold and ff_hot, the same figures as in the table above.
+
+![OTA1 layout](doc/reslume_ota_layout.png)
 
 ## Tools
 
-The project needs the machine's ngspice, Yosys (with `read_slang`), Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with pytest, and `signoff`, the sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
+The project needs the machine's ngspice, Yosys (with `read_slang`), Icarus Verilog, KLayout's Python module (`$PYTHON_EXE`), Magic and Netgen through `signoff`, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with pytest, and `signoff`, the sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
 ## Commands
 
-Build the sequencer netlist and run the main job, the ones density of the whole circuit at the typical corner:
+Build the sequencer netlist and the OTA1 layout (`make`), and run the main job, the ones density of the whole circuit at the typical corner:
 
 ```
 make density
@@ -80,6 +105,12 @@ Run each block's shortest bench at the crossings of the specification's ranges (
 
 ```
 make crossings
+```
+
+Draw OTA1 and plot it (`doc/reslume_ota_layout.png`):
+
+```
+make layout layout-plot
 ```
 
 `.ci/run` builds everything, runs the tests, and runs `signoff run` on each configuration in `signoff/`.
