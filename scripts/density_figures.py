@@ -5,8 +5,8 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from waveforms import (WaveformError, crossings, first_crossing, read_table, report, sequence_figures, setting,
-                       value_at)
+from waveforms import (WaveformError, command_inputs, crossings, first_crossing, read_table, report,
+                       sequence_figures, value_at)
 
 CYCLES = 256
 OUTPUT_CM = 0.55
@@ -92,15 +92,13 @@ def main():
     parser.add_argument("--input-fs", type=float, default=None)
     arguments = parser.parse_args()
 
-    try:
-        table_path = arguments.table or os.path.join(os.environ["SIGNOFF_DIR"], "density.txt")
-        vdd = setting(arguments.vdd, "SIGNOFF_VDD")
-        input_fs = setting(arguments.input_fs, "SIGNOFF_INPUT_FS")
-    except (KeyError, ValueError) as error:
-        print(f"density_figures: no usable setting for {error}", file=sys.stderr)
+    inputs = command_inputs("density_figures", arguments.table, "density.txt",
+                            {"vdd": (arguments.vdd, "SIGNOFF_VDD"), "input_fs": (arguments.input_fs, "SIGNOFF_INPUT_FS")})
+    if inputs is None:
         return 2
-    return report("density_figures", lambda: density_figures(read_table(table_path, COLUMNS), vdd, input_fs))
-
+    path, settings = inputs
+    return report("density_figures",
+                  lambda: density_figures(read_table(path, COLUMNS), settings["vdd"], settings["input_fs"]))
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -5,7 +5,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from waveforms import WaveformError, crossings, first_crossing, mean_between, read_table, report, setting
+from waveforms import WaveformError, command_inputs, crossings, first_crossing, mean_between, read_table, report
 
 # pin voltage and the bench source that feeds it; ngspice counts a source's
 # current positive into its plus node, so the current into the macro is -i
@@ -73,14 +73,12 @@ def main():
     parser.add_argument("--settle-us", type=float, required=True)
     arguments = parser.parse_args()
 
-    try:
-        table_path = arguments.table or os.path.join(os.environ["SIGNOFF_DIR"], "power.txt")
-        vdd = setting(arguments.vdd, "SIGNOFF_VDD")
-    except (KeyError, ValueError) as error:
-        print(f"power_figures: no usable setting for {error}", file=sys.stderr)
+    inputs = command_inputs("power_figures", arguments.table, "power.txt", {"vdd": (arguments.vdd, "SIGNOFF_VDD")})
+    if inputs is None:
         return 2
+    path, settings = inputs
     settle = arguments.settle_us * 1e-6
-    return report("power_figures", lambda: power_figures(read_table(table_path, COLUMNS), vdd, settle))
+    return report("power_figures", lambda: power_figures(read_table(path, COLUMNS), settings["vdd"], settle))
 
 if __name__ == "__main__":
     sys.exit(main())

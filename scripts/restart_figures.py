@@ -5,8 +5,8 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from waveforms import (WaveformError, crossings, first_crossing, read_table, report, sequence_figures, setting,
-                       value_at)
+from waveforms import (WaveformError, command_inputs, crossings, first_crossing, read_table, report,
+                       sequence_figures, value_at)
 
 COLUMNS = ["v(vdd)", "v(clk)", "v(pd)", "v(ready)", "v(xdut.run)", "v(xdut.int_rst)", "v(xdut.o1p)", "v(xdut.o1n)"]
 
@@ -49,14 +49,12 @@ def main():
     parser.add_argument("--vdd", type=float, default=None)
     arguments = parser.parse_args()
 
-    try:
-        table_path = arguments.table or os.path.join(os.environ["SIGNOFF_DIR"], "restart.txt")
-        vdd = setting(arguments.vdd, "SIGNOFF_VDD")
-    except (KeyError, ValueError) as error:
-        print(f"restart_figures: no usable setting for {error}", file=sys.stderr)
+    inputs = command_inputs("restart_figures", arguments.table, "restart.txt",
+                            {"vdd": (arguments.vdd, "SIGNOFF_VDD")})
+    if inputs is None:
         return 2
-    return report("restart_figures", lambda: restart_figures(read_table(table_path, COLUMNS), vdd))
-
+    path, settings = inputs
+    return report("restart_figures", lambda: restart_figures(read_table(path, COLUMNS), settings["vdd"]))
 
 if __name__ == "__main__":
     sys.exit(main())

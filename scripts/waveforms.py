@@ -135,6 +135,18 @@ def setting(value, variable):
     return value if value is not None else float(os.environ[variable])
 
 
+def command_inputs(program, table, name, values):
+    """The table's path and the settings of a figures command, each from the command line or
+    else from signoff's environment; None, after saying why, when one is missing or unreadable."""
+    try:
+        path = table or os.path.join(os.environ["SIGNOFF_DIR"], name)
+        settings = {key: setting(value, variable) for key, (value, variable) in values.items()}
+    except (KeyError, ValueError) as error:
+        print(f"{program}: no usable setting for {error}", file=sys.stderr)
+        return None
+    return path, settings
+
+
 def report(program, compute):
     """Print the figures that compute returns, one 'name = value' a line; 1 on a waveform error."""
     try:

@@ -39,6 +39,11 @@ def write_table(path, columns, signals, stop):
             handle.write(" ".join(f"{value:.9e}" for value in [t] + [signals[name](t) for name in columns]) + "\n")
 
 
+def written_table(path, columns, signals, stop):
+    write_table(path, columns, signals, stop)
+    return read_table(path, columns)
+
+
 def rising_edge(k):
     return FIRST_RISE + k * PERIOD
 
@@ -82,9 +87,7 @@ def density_table(tmp_path, bits, ready_at, return_to_zero=False, run_at=None, r
         "v(xdut.vg2p)": lambda t: 0.30 + vg2_slope * t / 1e-3,
         "v(xdut.vg2n)": lambda t: 0.32 + vg2_slope * t / 1e-3,
     }
-    path = tmp_path / "density.txt"
-    write_table(path, DENSITY_COLUMNS, signals, rising_edge(first + len(bits)) + PERIOD / 4)
-    return read_table(path, DENSITY_COLUMNS)
+    return written_table(tmp_path / "density.txt", DENSITY_COLUMNS, signals, rising_edge(first + len(bits)) + PERIOD / 4)
 
 
 def test_density_three_quarters_at_half_scale(tmp_path):
@@ -271,9 +274,7 @@ def power_table(tmp_path, pd_vdd_current, active_vdd_current, reference_current)
         "v(vinn)": lambda t: 0.55,
         "i(vin)": lambda t: 0.0,
     }
-    path = tmp_path / "power.txt"
-    write_table(path, POWER_COLUMNS, signals, 148e-6)
-    return read_table(path, POWER_COLUMNS)
+    return written_table(tmp_path / "power.txt", POWER_COLUMNS, signals, 148e-6)
 
 
 def test_power_known_currents(tmp_path):
@@ -385,9 +386,7 @@ def restart_table(tmp_path, ready_on=18.0e-6, ready_fall_delay=100e-9, restart_e
         "v(xdut.o1p)": lambda t: 0.62,
         "v(xdut.o1n)": lambda t: 0.50,
     }
-    path = tmp_path / "restart.txt"
-    write_table(path, RESTART_COLUMNS, signals, 40e-6)
-    return read_table(path, RESTART_COLUMNS)
+    return written_table(tmp_path / "restart.txt", RESTART_COLUMNS, signals, 40e-6)
 
 
 def test_restart_known_sequence(tmp_path):
