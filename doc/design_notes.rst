@@ -22,7 +22,7 @@ Whole-circuit operating point did not converge
    The density deck stopped at its first step because the DC solution of the whole circuit, with its floating switch and capacitor nodes, did not converge. The whole-circuit decks now ramp the supply, references and inputs up in 0.5 us with PD high and start the transient with ``uic``. The modulator therefore starts from a powered-down state, as it does on the chip.
 
 Whole-circuit runs stopped at clock edges
-   With ``pulse`` sources the whole-circuit transients stopped with ``timestep too small`` 2 to 3 ns into a CLK edge, about once per 100 us at tt, and always named node VREFP, which says nothing about the cause. Shunts, gmin, Newton iterations, pivot tolerances, trapezoidal integration, KLU, current tolerances, reltol, plain resistors and pin wiring each failed or only moved the stop. Every 5 ns bench edge (CLK and PD) is now a linear PWL ramp with a breakpoint every 0.5 ns, repeated each period, which bounds the solver's step across the edge. The edge time, the 200 ohm source and the 50 fF pin wiring are unchanged. With it both tt runs of the first circuit ran their 517 us (ones densities 0.75 and 0.2461, READY 11.71 us after PD), and so does every density, power and restart run of the present circuit. The kit's models are used unchanged.
+   With ``pulse`` sources the whole-circuit transients stopped with ``timestep too small`` 2 to 3 ns into a CLK edge, about once per 100 us at tt, and always named node VREFP, which says nothing about the cause. Shunts, gmin, Newton iterations, pivot tolerances, trapezoidal integration, KLU, current tolerances, reltol, plain resistors and pin wiring each failed or only moved the stop. Every 5 ns bench edge (CLK and PD) is now a linear PWL ramp with a breakpoint every 0.5 ns, repeated each period, which bounds the solver's step across the edge. The edge time, the 200 ohm source and the 50 fF pin wiring are unchanged. With it both tt runs of the first circuit ran their 517 us (ones densities 0.75 and 0.2461, READY 11.71 us after PD), and so does every density, power and restart run of the present circuit at the corners that its rows use. The power bench forced to ss_cold, where it carries no row, still stopped 0.14 us into its supply ramp, before any clock edge; that case is not mended. The kit's models are used unchanged.
 
 OTA2 virtual ground climbed
    In the first circuit the OTA2 virtual-ground common mode climbed to 0.44 V at tt over the 256 cycles. The OTA outputs sat at 0.36 to 0.46 V in reset, where the second stage was diode-connected, so Ci2 stored a common-mode error, and in phi1 only the Cd2 unit that moved pulled it back, since the resting unit and Cs2's shorted bottom plates floated. Each Cd2 unit now sits on a reference in both phases, and the outputs are held at 0.55 V in reset (see the OTA section). The highest OTA2 virtual-ground common mode at the phase ends over the 256 cycles is now 0.313 V at tt with the schematic OTA.
