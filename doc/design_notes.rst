@@ -8,7 +8,25 @@ Simulation budgets
 
 The whole circuit holds 381 MOS devices: the sequencer's kit cells 154, the clock generator 54, the second integrator 48, the first 30, the two OTAs 28 each, the comparator 26 and the bias 13. The sequencer went from five flip-flops and 192 devices to four and 154, while the clock-enable latch, the CMFB preset and the driven Cd2 units added 34.
 
-The CPU time of one density run at tt, with the ramped bench edges, was 1,150 CPU-s for the first circuit (385 devices) and 1,210 CPU-s for the present one, each measured as the user time of two runs side by side (``signoff sim signoff/reslume.toml density --corner tt``, both inputs, 20 minutes of wall time). Both are over the budget of 12 CPU-min (720 s), which stays open.
+The CPU time of one density run at tt, with the ramped bench edges, was 1,150 CPU-s for the first circuit (385 devices) and 1,210 CPU-s for the present one with both OTAs as schematics, each measured as the user time of two runs side by side (``signoff sim signoff/reslume.toml density --corner tt``, both inputs). With both OTAs extracted the netlist gains their wiring nodes, and three pairs of runs side by side (six runs on the eight cores) took these times per run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - CPU-s per run
+     - Ones densities (+0.5, -0.5 FS)
+   * - Sign-off deck, 25 ns maximum step, reltol 1e-4
+     - 1,800
+     - 0.75, 0.2461
+   * - Maximum step 100 ns
+     - 1,744
+     - 0.75, 0.2461
+   * - reltol 3e-4 in the deck
+     - 1,383
+     - 0.75, 0.2461
+
+The four-flip-flop sequencer was the first attempt and gained nothing, since the latch, the preset and the driven Cd2 units took back its devices. The looser reltol moved no count at tt, but it was not checked at the other corners and samples, so sign-off keeps reltol 1e-4. The budget of 12 CPU-min (720 s) is missed after these three attempts, with a best figure of 1,383 CPU-s, and stays open. The whole density set of sign-off (14 runs) took 66 minutes of wall time on seven cores.
 
 The power-down current at ff_hot is 128.9 nA (power bench, both OTAs extracted), against 200 nA: 117.4 nA from VDD and 11.4 nA from the references. The first circuit drew 148.5 nA. The active power at tt is 48.3 uW, of which the preset replicas of the two OTAs take about 3.6 uW.
 
