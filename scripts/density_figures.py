@@ -5,7 +5,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from waveforms import (WaveformError, command_inputs, crossings, first_crossing, read_table, report,
+from waveforms import (WaveformError, command_inputs, common_mode, crossings, first_crossing, read_table, report,
                        sequence_figures, value_at)
 
 CYCLES = 256
@@ -15,11 +15,6 @@ OUTPUT_CM = 0.55
 BEFORE_RELEASE = 50e-9
 COLUMNS = ["v(clk)", "v(pd)", "v(ready)", "v(dout)", "v(xdut.run)", "v(xdut.int_rst)",
            "v(xdut.o1p)", "v(xdut.o1n)", "v(xdut.o2p)", "v(xdut.o2n)", "v(xdut.vg2p)", "v(xdut.vg2n)"]
-
-
-def common_mode(table, positive, negative, moment):
-    time = table["time"]
-    return 0.5 * (value_at(time, table[positive], moment) + value_at(time, table[negative], moment))
 
 
 def cm_error_in_reset(table, positive, negative, release, period, half):
@@ -67,7 +62,7 @@ def density_figures(table, vdd, input_fs, cycles=CYCLES):
     # the CMFB must hold the shorted outputs for the whole period before the release
     release = sequence["reset_release"]
     held = release - BEFORE_RELEASE
-    period = edges[1] - edges[0]
+    period = sequence["period"]
     return {
         "ones_density": density,
         "ones_error": abs(density - (1 + input_fs) / 2),

@@ -5,7 +5,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from waveforms import (WaveformError, command_inputs, crossings, first_crossing, read_table, report,
+from waveforms import (WaveformError, command_inputs, common_mode, crossings, first_crossing, read_table, report,
                        sequence_figures, value_at)
 
 COLUMNS = ["v(vdd)", "v(clk)", "v(pd)", "v(ready)", "v(xdut.run)", "v(xdut.int_rst)", "v(xdut.o1p)", "v(xdut.o1n)"]
@@ -25,7 +25,7 @@ def restart_figures(table, vdd):
     rises = [edge for edge in crossings(time, table["v(ready)"], half, rising=True) if edge < pulse]
     if not rises:
         raise WaveformError("READY never rises before the PD pulse")
-    o1_cm = 0.5 * (value_at(time, table["v(xdut.o1p)"], pulse) + value_at(time, table["v(xdut.o1n)"], pulse))
+    o1_cm = common_mode(table, "v(xdut.o1p)", "v(xdut.o1n)", pulse)
 
     # the pulse: READY falls with PD and the whole sequence restarts
     ready_fall = first_crossing(time, table["v(ready)"], half, rising=False, start=pulse, what="READY")

@@ -105,6 +105,12 @@ def mean_between(time, values, start, stop):
     return area / (stop - start)
 
 
+def common_mode(table, positive, negative, moment):
+    """Mean of two columns at one moment."""
+    time = table["time"]
+    return 0.5 * (value_at(time, table[positive], moment) + value_at(time, table[negative], moment))
+
+
 def sequence_figures(table, vdd, release):
     """Power-up steps after a PD release: phases start, integrator reset release, READY.
 
@@ -127,7 +133,7 @@ def sequence_figures(table, vdd, release):
     skips = int(run - release < period / 2)
     for earlier, later in ((run, reset_release), (reset_release, ready)):
         skips += int(abs(later - earlier - period) > period / 10)
-    return {"run": run, "reset_release": reset_release, "ready": ready, "skips": skips}
+    return {"run": run, "reset_release": reset_release, "ready": ready, "skips": skips, "period": period}
 
 
 def setting(value, variable):
