@@ -12,7 +12,7 @@ xgn2 clkn pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xgp1 gs1 pd vdd vdd sg13_lv_pmos w=0.6u l=0.2u ng=1
 xgp2 clkn clk gs1 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 
-* clock enable latch, en = aoi21(enb, clkhi, pd)
+* clock enable latch, en = aoi21(enb, clkhi, pd), minimum gates
 * PD sets it off, and it releases only while CLK is low (clkhi low), so the
 * release of PD never makes a sequencer clock edge of its own. clkn is held
 * low in power-down, so no gate below toggles with the bench clock.

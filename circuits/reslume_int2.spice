@@ -61,7 +61,7 @@ xg2p2 dach_db db vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 xg2in dacl_db dach_db vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xg2ip dacl_db dach_db vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 
-* rest gating: ap_hb = nor(phi2d, dacl_d), bn_l its inverse, and
+* rest gating, minimum gates: ap_hb = nor(phi2d, dacl_d), bn_l its inverse, and
 * an_hb = nor(phi2d, dacl_db), bp_l its inverse
 xg3n1 ap_hb phi2d vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xg3n2 ap_hb dacl_d vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
@@ -83,7 +83,9 @@ xron outp zero outn vss sg13_lv_nmos w=1u l=0.3u ng=1
 xrop outp zerob outn vdd sg13_lv_pmos w=2u l=0.3u ng=1
 
 * preset: outputs on VREFP and VREFN, which gives the CMFB hold capacitors
-* their working charge; each carries only the current of the OTA's M7
+* their working charge. With the OTA's replica preset they carry almost no
+* current; a few kohm at ss_cold still settles Ci and the hold capacitors
+* within the first tenth of the preset.
 xpop outp presetb vrefp vdd sg13_lv_pmos w=2u l=0.13u ng=2
 xpon outn preset vrefn vss sg13_lv_nmos w=1u l=0.13u ng=1
 

@@ -78,6 +78,9 @@ CMFB preset sensed nothing
 Second stage started from VSS after the preset
    The first preset pulled the first-stage outputs to VSS, so that only M7's current ran through the preset switches. When the preset ended, the second stage had to slew back, and the output common mode ran up to 0.77 V for about half a period (0.24 V of error over the last period of reset at tt). The first-stage outputs now rest on a replica of the second stage's gate (a third of M6 fed by a third of M7), so M6 carries M7's current during the preset, the switches carry almost none, and the output common mode stays within 23 mV of 0.55 V through the handover in a 12 us run at tt.
 
+Switching kicks in the reset check
+   The first check of the output common mode in reset took its largest distance from 0.55 V over the whole last period and read 48 to 71 mV. The excess came from kicks of a few ns after each phase edge (the comparator's kickback on OTA2 and Cs2 joining OTA1 on phi2d), which settle long before the phase ends. The check now reads the common mode at the phase ends, as the integrators sample it, and gives 6 to 11 mV.
+
 Triode nulling resistor
    A triode NMOS as the Miller nulling resistor varied about 3x with supply and threshold, which gave a flat loop gain and a 17 MHz crossover at ss_cold. It is now a 25 kohm rsil.
 
@@ -190,6 +193,9 @@ Tie-ring corners
 
 Coupling between the first-stage outputs
    Adjacent buses and tracks gave 59 fF from x1 to x2. A VDD bus between them, quiet nets in the channels and trimmed buses bring it to 10 fF, and the ff_hot phase margin of the extracted loop rose from 63.3 to 65.1 deg.
+
+Extracted rows refused with the integrator cells listed
+   With the integrator cells listed as cells in the OTA1 configuration, signoff held the extracted loop rows to the schematic, since those cells have no layout. They are the OTA's feedback network and load, not the block under test, so the loop deck now includes them itself, and in the whole-circuit configuration, where they are listed cells, signoff supplies them as before.
 
 Rule-check bench refused
    signoff refused the command bench of the rule script because it never read the netlist of the cell it measures. The script now takes ``--netlist`` and fails unless that netlist holds the checked cell.
