@@ -59,7 +59,7 @@ xrop outp zerob outn vdd sg13_lv_pmos w=2u l=0.3u ng=1
 
 * preset: outputs on VREFP and VREFN, which gives the CMFB hold capacitors
 * their working charge. With the OTA's replica preset they carry almost no
-* current. At ss_cold the outputs reach within 5 mV of the references about
+* current. At ss_cold the outputs reach within 10 mV of the references about
 * 1 us after PD falls, inside the shortest preset of one period.
 xpop outp presetb vrefp vdd sg13_lv_pmos w=2u l=0.13u ng=2
 xpon outn preset vrefn vss sg13_lv_nmos w=1u l=0.13u ng=1
