@@ -1,7 +1,7 @@
 KIT = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 SEQUENCER = build/sequencer
 
-.PHONY: all sequencer layout layout-plot test density mismatch crossings clean
+.PHONY: all sequencer sequencer-flow layout layout-plot test density mismatch crossings clean
 
 all: sequencer layout
 
@@ -14,6 +14,10 @@ $(SEQUENCER)/reslume_sequencer.json: rtl/reslume_sequencer.sv scripts/sequencer_
 
 $(SEQUENCER)/reslume_sequencer.spice: $(SEQUENCER)/reslume_sequencer.json scripts/sequencer_spice.py
 	python3 scripts/sequencer_spice.py $< $(KIT)/spice/sg13g2_stdcell.spice $@
+
+# stock ORFS flow on the sequencer, with its routed figures
+sequencer-flow:
+	bash scripts/sequencer_flow.sh build/sequencer_flow
 
 # OTA1 layout, and its schematic for LVS without the estimated wire loads
 LAYOUT = build/layout
