@@ -1,7 +1,7 @@
 KIT = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 SEQUENCER = build/sequencer
 
-.PHONY: all sequencer layout layout-plot test density mismatch crossings clean
+.PHONY: all sequencer layout layout-plot test model density mismatch crossings clean
 
 all: sequencer layout
 
@@ -36,6 +36,10 @@ doc/reslume_ota_layout.png: $(LAYOUT)/reslume_ota.gds layout/plot_layout.py
 # measurement scripts
 test:
 	python3 -m pytest -q -p no:cacheprovider tests
+
+# real-number model: amplitude sweep with the example parameters
+model:
+	python3 scripts/model_run.py sweep tests/cases/model_params_typical.txt build/model
 
 # the main job: ones density of the whole circuit at tt, +0.5 of full scale
 density: sequencer
