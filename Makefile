@@ -5,10 +5,10 @@ SEQUENCER = build/sequencer
 
 all: sequencer layout
 
-sequencer: $(SEQUENCER)/reslume_sequencer.spice
+sequencer: $(SEQUENCER)/reslume_sequencer.spice $(SEQUENCER)/reslume_sequencer.v
 
 # abc hangs in a long TMPDIR, so Yosys runs with /tmp
-$(SEQUENCER)/reslume_sequencer.json: rtl/reslume_sequencer.sv scripts/sequencer_synth.tcl
+$(SEQUENCER)/reslume_sequencer.json $(SEQUENCER)/reslume_sequencer.v &: rtl/reslume_sequencer.sv scripts/sequencer_synth.tcl
 	mkdir -p $(SEQUENCER)
 	TMPDIR=/tmp yosys -q -l $(SEQUENCER)/yosys.log -c scripts/sequencer_synth.tcl
 

@@ -49,6 +49,7 @@ cready ready 0 10f
 .tran 5n 517u 0 25n uic
 
 .control
+set num_threads=1
 save v(clk) v(pd) v(ready) v(dout) v(xdut.run) v(xdut.int_rst) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.vg2p) v(xdut.vg2n)
 run
 set wr_singlescale

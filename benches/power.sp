@@ -51,6 +51,7 @@ cready ready 0 10f
 .tran 50n 148u 0 100n uic
 
 .control
+set num_threads=1
 save v(clk) v(pd) v(ready) v(dout) v(vdd) i(vsup) v(vrefp) i(vrp) v(vrefn) i(vrn) v(vinp) i(vip) v(vinn) i(vin)
 run
 set wr_singlescale

@@ -48,6 +48,7 @@ cready ready 0 10f
 .tran 5n 40u 0 25n uic
 
 .control
+set num_threads=1
 save v(vdd) v(clk) v(pd) v(ready) v(xdut.run) v(xdut.int_rst) v(xdut.o1p) v(xdut.o1n)
 run
 set wr_singlescale

@@ -180,14 +180,16 @@ module reslume_model #(
         ota2_flicker (.clk, .run, .noise(flicker2));
 
     // end of phi1: Int2 has integrated Cs2 and its DAC, Cs1 holds vin, the
-    // comparator decides
-    always_ff @(negedge clk) begin : phi1_end
+    // comparator decides. The reset clears the comparator's latch at once, as
+    // its clear input does in the circuit, with or without the phases.
+    always_ff @(negedge clk or posedge int_rst) begin : phi1_end
         real target, noise, settled;
-        if (run) begin
-            if (int_rst) begin
-                v2 <= 0.0;
-                dout <= 1'b0;
-            end else begin
+        if (int_rst) begin
+            v2 <= 0.0;
+            dout <= 1'b0;
+        end
+        if (run && !clk) begin
+            if (!int_rst) begin
                 noise = sigma2 > 0.0 ? sigma2 * $dist_normal(seed2, 0, DRAW_SCALE) / 1.0e6 : 0.0;
                 target = pole2 * v2 + gain2 * (a2 * v1 - b2 * signed_ref(dout)
                                                - (a2 + b2) * (ota2_offset_v + flicker2) + noise);

@@ -2,7 +2,9 @@
 yosys -import
 
 set liberty $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+# the sequencer bench synthesises its own copy into its work folder
 set out build/sequencer
+if {[info exists ::env(SEQUENCER_OUT)]} { set out $::env(SEQUENCER_OUT) }
 
 # Only single-drive cells and the flip-flop without Q_N, which is the
 # smallest one with an asynchronous reset (32 transistors).
@@ -25,3 +27,4 @@ check -assert
 
 tee -o $out/stat.txt stat -liberty $liberty
 write_json $out/reslume_sequencer.json
+write_verilog -noattr $out/reslume_sequencer.v
