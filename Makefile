@@ -1,7 +1,7 @@
 KIT = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 SEQUENCER = build/sequencer
 
-.PHONY: all sequencer sequencer-flow layout layout-plot test model density mismatch crossings clean
+.PHONY: all sequencer sequencer-flow layout layout-plot test model datasheet density mismatch crossings clean
 
 all: sequencer layout
 
@@ -68,3 +68,11 @@ crossings: sequencer
 
 clean:
 	rm -rf $(SEQUENCER) $(LAYOUT)
+
+# datasheet curves from the model at each corner and density runs at tt
+DATASHEET = build/datasheet
+datasheet: sequencer layout
+	signoff sim signoff/reslume.toml model --corner tt,ss_cold,ff_hot -j 3 --out $(DATASHEET)/model
+	signoff sim signoff/reslume.toml density --corner tt --at input_fs=0.5 --out $(DATASHEET)/density -j 3
+	python3 scripts/datasheet_plots.py $(DATASHEET)/model/spec/model $(DATASHEET)/density/spec/density doc \
+		--workdir $(DATASHEET)/work

@@ -55,7 +55,8 @@ def transistor_density(process, log, workdir, vdd, input_fs):
     return density_figures(read_table(os.path.join(workdir, "density.txt")), vdd, input_fs)
 
 
-def model_density(values, workdir, input_fs, cycles=CYCLES):
+def model_density(params, workdir, input_fs, cycles=CYCLES):
+    values = model_run.parameters(params)
     os.makedirs(workdir, exist_ok=True)
     image = compile_bench([os.path.join(ROOT, "benches", "agreement_tb.sv"), *CHIP_SOURCES],
                           os.path.join(workdir, "agreement_tb.vvp"))
@@ -81,9 +82,11 @@ def main(argv=None):
     process, log = start_transistors(header, netlist, args.input_fs, os.path.join(args.workdir, "transistors"))
     try:
         values = model_parameters.measure(header, netlist, os.path.join(args.workdir, "blocks"))
-        model, model_ready = model_density(values, os.path.join(args.workdir, "model"), args.input_fs)
+        params = os.path.join(args.workdir, "model_params.txt")
+        model_parameters.write_parameters(params, values, os.environ.get("SIGNOFF_CORNER", "unnamed"))
+        model, model_ready = model_density(params, os.path.join(args.workdir, "model"), args.input_fs)
         transistors = transistor_density(process, log, os.path.join(args.workdir, "transistors"), vdd, args.input_fs)
-    except (AgreementError, IcarusError, WaveformError, model_run.ModelError, model_parameters.ParameterError,
+    except (AgreementError, IcarusError, WaveformError, model_run.ModelError, model_parameters.MeasurementError,
             OSError) as error:
         process.kill()
         print(f"agreement failed: {error}", file=sys.stderr)

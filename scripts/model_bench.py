@@ -22,9 +22,9 @@ def main(argv=None):
     try:
         values = model_parameters.measure(header, netlist, os.path.join(args.workdir, "blocks"))
         path = os.path.join(args.workdir, "model_params.txt")
-        model_parameters.write_parameters(path, values)
+        model_parameters.write_parameters(path, values, os.environ.get("SIGNOFF_CORNER", "unnamed"))
         figures = model_run.sndr_sweep(path, os.path.join(args.workdir, "model"), seed=1)
-    except (model_run.ModelError, model_parameters.ParameterError, OSError) as error:
+    except (model_run.ModelError, model_parameters.MeasurementError, OSError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1
 

@@ -37,7 +37,7 @@ PD resets the four flip-flops of the sequencer and enables the bias as soon as i
 
 ## Results
 
-The figures below come from `signoff sim signoff/reslume.toml BENCH` runs of this commit's circuits, one bench at a time at each corner (the density bench with `--samples 4`, which adds the four mismatch samples at tt). Both OTAs run as their extracted layout and every other block as its schematic. The model and the logic rows are not built yet. `signoff/pending` lists everything that is open.
+The figures below come from `signoff sim signoff/reslume.toml BENCH` runs of this commit's circuits, one bench at a time at each corner (the density bench with `--samples 4`, which adds the four mismatch samples at tt). Both OTAs run as their extracted layout and every other block as its schematic. The model rows come from the `model` command bench at each corner and the logic rows from the `sequencer` and `sequencer_flow` benches. The model's agreement with the transistors is not run yet. `signoff/pending` lists everything that is open. The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -52,6 +52,10 @@ The figures below come from `signoff sim signoff/reslume.toml BENCH` runs of thi
 | Bias start-up to within 5 % | <= 5 us | 0.30 us | 0.43 us | 0.27 us |
 | Power-down current (VDD, references and inputs) | <= 200 nA at ff_hot | | | 128.9 nA |
 | Active power | <= 150 uW at tt | 48.3 uW | | |
+| Peak SNDR in 2 kHz, model | >= 76 dB | 81.4 dB | 81.3 dB | 81.0 dB |
+| SFDR at the peak, model (stretch 85 dB) | | 93.1 dB | 91.9 dB | 91.6 dB |
+| Sequencer bench failures and unknown outputs in reset | 0 | 0 and 0 | | |
+| Sequencer route violations, setup and hold slack (ORFS, slow and fast, 5 % derate) | 0, >= 0, >= 0 | 0, 14.75 ns, 0.257 ns | | |
 
 The project's own rows, for the cases found in the design reviews:
 
