@@ -199,3 +199,28 @@ Extracted rows refused with the integrator cells listed
 
 Rule-check bench refused
    signoff refused the command bench of the rule script because it never read the netlist of the cell it measures. The script now takes ``--netlist`` and fails unless that netlist holds the checked cell.
+
+Model, sequencer bench and flow
+-------------------------------
+
+The chip model first left DOUT at its last decision in power-down, because the
+model's comparator acted only on clock edges while the phases were stopped. The
+comparator's clear input acts at once in the circuit, so the model now clears
+DOUT on the rising integrator reset. The sequencer bench found it.
+
+In Icarus the sequencer's flip-flops stayed unknown when PD was high from time
+zero, since no rising PD edge reached the asynchronous reset and the clock is
+gated off in power-down. The reset test now drives PD from unknown to high after
+time zero, as at power-on, and checks both the RTL and the synthesised cells,
+whose kit models are read without their specify blocks.
+
+In the parameter benches the 1e12 H chokes of the loop decks turned the
+operating-point current error into tens of volts in a transient, so the step
+decks hold the operating-point currents with transconductance servos instead.
+The first noise bandwidth read 32 kHz at ff_hot because its reference was taken
+at 1 Hz where the chokes still act; it is now taken at 1 kHz.
+
+A bias start-up fault (kick capacitor on the wrong enable phase) was tried as a
+planted case and not kept, because the core still started in under 0.5 us from
+leakage. The clock generator at minimum length was kept: it leaks 36.5 nA at
+ff_hot against the 30 nA row.
