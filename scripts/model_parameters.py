@@ -10,6 +10,9 @@ import resource
 import subprocess
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from waveforms import WaveformError, read_table
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BENCHES = os.path.join(ROOT, "benches")
 NOISE_TEMP_K = 343.15
@@ -150,35 +153,11 @@ def printed(log, names):
 
 
 def read_columns(path, scale, names):
-    """Columns of a wrdata table written with wr_singlescale and wr_vecnames."""
+    """Columns of a wrdata table, its scale strictly increasing."""
     try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise MeasurementError(f"cannot read {path}: {error.strerror}")
-    if not lines:
-        raise MeasurementError(f"{path} is empty")
-    header = lines[0].split()
-    if not header or header[0] != scale:
-        raise MeasurementError(f"{path} has no {scale} column")
-    missing = [name for name in names if name not in header]
-    if missing:
-        raise MeasurementError(f"{path} lacks the columns {', '.join(missing)}")
-    columns = {name: [] for name in header}
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(header):
-            raise MeasurementError(f"{path}:{number} has {len(fields)} fields, not {len(header)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise MeasurementError(f"{path}:{number} is not numeric")
-        if not all(math.isfinite(value) for value in values):
-            raise MeasurementError(f"{path}:{number} holds a value that is not finite")
-        for name, value in zip(header, values):
-            columns[name].append(value)
-    if len(columns[scale]) < 2:
-        raise MeasurementError(f"{path} has fewer than two rows")
+        columns = read_table(path, names, scale)
+    except WaveformError as error:
+        raise MeasurementError(str(error)) from None
     if any(later <= earlier for earlier, later in zip(columns[scale], columns[scale][1:])):
         raise MeasurementError(f"{path} has its {scale} out of order")
     return columns

@@ -9,7 +9,7 @@ class WaveformError(Exception):
     pass
 
 
-def read_table(path, names):
+def read_table(path, names, scale="time"):
     """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
     try:
         with open(path) as handle:
@@ -20,8 +20,8 @@ def read_table(path, names):
         raise WaveformError(f"{path} is empty")
 
     header = lines[0].split()
-    if not header or header[0] != "time":
-        raise WaveformError(f"{path} has no time column in its header")
+    if not header or header[0] != scale:
+        raise WaveformError(f"{path} has no {scale} column in its header")
     missing = [name for name in names if name not in header]
     if missing:
         raise WaveformError(f"{path} lacks the columns {', '.join(missing)}")
@@ -40,11 +40,11 @@ def read_table(path, names):
         for name, value in zip(header, values):
             columns[name].append(value)
 
-    time = columns["time"]
-    if len(time) < 2:
+    steps = columns[scale]
+    if len(steps) < 2:
         raise WaveformError(f"{path} has fewer than two rows")
-    if any(later < earlier for earlier, later in zip(time, time[1:])):
-        raise WaveformError(f"{path} has time running backwards")
+    if any(later < earlier for earlier, later in zip(steps, steps[1:])):
+        raise WaveformError(f"{path} has {scale} running backwards")
     return columns
 
 
