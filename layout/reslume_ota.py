@@ -81,7 +81,14 @@ def to_bus(net, x, y, layer="Metal2"):
 
 
 class Row:
-    """Devices with their S/D channel and a tap strip below, and their gate channel above."""
+    """Devices with their S/D channel and a tap strip below, and their gate channel above.
+
+    Each channel is ordered as a mirror image about its centre: outp and outn, x1 and x2, tsp and
+    tsn have the same kind of neighbour, a common-mode node between them or a quiet one beside
+    them, or a VSS shield track. With outn alone beside the tail, tsp and vctrl, and x2 alone
+    beside phi1, the output swing and the phase edges put a common-mode charge on the inputs each
+    cycle; bcm beside tsn alone would unbalance the 100 fF sample capacitors.
+    """
 
     def __init__(self, floor, rail, drains, gates, height):
         y = floor + 0.9 + len(drains) * TRACK + 1.0
@@ -182,7 +189,7 @@ box("Metal5", stack_p - 0.25, foot_p, stack_p + 0.25, plate_p.top - 1.0)
 
 # CMFB hold and sample capacitors, their channel below them
 HOLD = [("vctrl", "outp"), ("vctrl", "outn"), ("bcm", "tsp"), ("bcm", "tsn")]
-channel = {net: y + 2.5 + index * TRACK for index, net in enumerate(["outp", "outn", "tsp", "tsn", "vctrl", "bcm"])}
+channel = {net: y + 2.5 + index * TRACK for index, net in enumerate(["bcm", "vss", "tsp", "outp", "vctrl", "outn", "tsn"])}
 y = max(channel.values()) + 3.5
 for index, (top_net, bottom_net) in enumerate(HOLD):
     cell, trans = pcell("cmim", {"w": "8.11u", "l": "8.11u"}, PASSIVE + index * 14.0, y)
@@ -211,8 +218,8 @@ loads.finish("ptap1")
 
 # second stage M6 as ABBA, then the CMFB, preset and reset switches
 stage = Row(loads.top + 1.5, "vss",
-            ["outp", "outn", "tsp", "tsn", "bcm", "vctrl", "vrefn", "nb", "x1", "xr", "x2"],
-            ["x1", "xr", "x2", "phi1", "phi1b", "preset", "zero"], 1.5)
+            ["tsp", "outp", "vctrl", "outn", "tsn", "vrefn", "bcm", "nb", "vss", "x1", "xr", "x2"],
+            ["preset", "x1", "xr", "x2", "zero", "phi1", "phi1b"], 1.5)
 stage.mos("nmos", 3, 1.5, ["outp", "vss", "outn", "vss", "outp"], ["x1", "x2", "x2", "x1"])
 stage.mos("nmos", 3, 1.0, ["xr", "vss"], ["xr"])
 for l, stripes, gate in [(0.3, ["tsp", "outp"], "phi1"), (0.3, ["tsn", "outn"], "phi1"),
@@ -225,7 +232,7 @@ stage.finish("ptap1")
 # PMOS mirror: M7 both sides interdigitated with the tail, bias input, load bias and the
 # preset replica, one finger dummy at each end
 well = stage.top + 1.0
-mirror = Row(well + 0.5, "vdd", ["outp", "outn", "tail", "ib", "nb", "xr", "tsp", "tsn", "vrefp"],
+mirror = Row(well + 0.5, "vdd", ["vrefp", "tsp", "outp", "tail", "outn", "tsn", "ib", "nb", "xr"],
              ["ib", "vdd", "en", "phi1b", "phi1"], 1.0)
 stripes, gates = ["vdd", "vdd"], ["vdd"]
 for drain in ["outp", "outn", "tail", "outn", "outp", "ib", "nb", "xr", "tail", "outp", "outn", "tail"]:
