@@ -11,7 +11,7 @@ import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from density_figures import CYCLES, density_figures
+from density_figures import COLUMNS, CYCLES, density_figures
 from icarus import CHIP_SOURCES, ROOT, IcarusError, compile_bench, figure, run_bench
 from waveforms import WaveformError, read_table
 import model_parameters
@@ -52,7 +52,7 @@ def transistor_density(process, log, workdir, vdd, input_fs):
         errors = ngspice_errors(handle.read())
     if status != 0 or errors:
         raise AgreementError(f"ngspice failed ({status}): {'; '.join(errors[:3])}")
-    return density_figures(read_table(os.path.join(workdir, "density.txt")), vdd, input_fs)
+    return density_figures(read_table(os.path.join(workdir, "density.txt"), COLUMNS), vdd, input_fs)
 
 
 def model_density(params, workdir, input_fs, cycles=CYCLES):
