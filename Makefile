@@ -1,7 +1,7 @@
 KIT = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 SEQUENCER = build/sequencer
 
-.PHONY: all sequencer sequencer-flow layout layout-plot test model datasheet density mismatch crossings clean
+.PHONY: all sequencer sequencer-flow layout layout-plot test model datasheet datasheet-tables density mismatch crossings clean
 
 all: sequencer layout
 
@@ -69,10 +69,26 @@ crossings: sequencer
 clean:
 	rm -rf $(SEQUENCER) $(LAYOUT)
 
-# datasheet curves from the model at each corner and density runs at tt
+# datasheet curves from the model at each corner and density runs at tt: the
+# nominal +/-0.5 FS runs with their mismatch samples, and 0 and +/-0.25 FS
 DATASHEET = build/datasheet
+DATASHEET_RUN ?= the make datasheet runs in $(DATASHEET)
 datasheet: sequencer layout
 	signoff sim signoff/reslume.toml model --corner tt,ss_cold,ff_hot -j 3 --out $(DATASHEET)/model
-	signoff sim signoff/reslume.toml density --corner tt --at input_fs=0.5 --out $(DATASHEET)/density -j 3
-	python3 scripts/datasheet_plots.py $(DATASHEET)/model/spec/model $(DATASHEET)/density/spec/density doc \
-		--workdir $(DATASHEET)/work
+	signoff sim signoff/reslume.toml density --corner tt --at input_fs=0.5,-0.5 --out $(DATASHEET)/density -j 4
+	signoff sim signoff/reslume.toml density --corner tt --at input_fs=0,0.25,-0.25 --samples 0 \
+		--out $(DATASHEET)/points -j 3
+	python3 scripts/datasheet_plots.py $(DATASHEET)/model/spec/model doc --workdir $(DATASHEET)/work \
+		--density $(DATASHEET)/density/spec/density --density $(DATASHEET)/points/spec/density \
+		--run "$(DATASHEET_RUN)"
+
+# the datasheet's electrical tables from a whole signoff run of each configuration:
+# make datasheet-tables RUN=folder-with-reslume-and-ota1 RUN_NAME="what the run was"
+datasheet-tables:
+	test -n "$(RUN)" && test -n "$(RUN_NAME)"
+	python3 scripts/datasheet_table.py signoff/reslume.toml $(RUN)/reslume/spec/values.csv \
+		doc/datasheet_rows.rst --run "$(RUN_NAME)"
+	python3 scripts/datasheet_table.py signoff/ota1.toml $(RUN)/ota1/spec/values.csv \
+		doc/datasheet_ota1_rows.rst --run "$(RUN_NAME)"
+	python3 scripts/datasheet_table.py signoff/reslume.toml $(RUN)/reslume/spec/values.csv \
+		README.md --markdown --run "$(RUN_NAME)"
