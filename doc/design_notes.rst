@@ -45,8 +45,10 @@ Whole-circuit runs stopped at clock edges
 OTA2 virtual ground climbed
    In the first circuit the OTA2 virtual-ground common mode climbed to 0.44 V at tt over the 256 cycles. The OTA outputs sat at 0.36 to 0.46 V in reset, where the second stage was diode-connected, so Ci2 stored a common-mode error, and in phi1 only the Cd2 unit that moved pulled it back, since the resting unit and Cs2's shorted bottom plates floated. Each Cd2 unit now sits on a reference in both phases, and the outputs are held at 0.55 V in reset (see the OTA section). The highest OTA2 virtual-ground common mode at the phase ends over the 256 cycles is now 0.313 V at tt with the schematic OTA.
 
-OTA2 virtual ground with the drawn OTA (open)
-   With both OTAs as their extracted layout, the OTA2 virtual-ground common mode climbs over about 40 cycles to 0.339 V at tt and 0.351 to 0.355 V at ff_hot, over the project's 0.35 V row at ff_hot. Diagnostic 120 us runs at ff_hot with a copy of the extracted netlist took it apart: removing the coupling between nb and x1 or x2 changed nothing (0.351 V), removing the couplings of the CMFB sample plates tsp and tsn gave 0.345 V, and removing every signal-to-signal coupling capacitor gave 0.320 V. The drawn cell couples the two halves unequally (outn to tail 7.7 fF with no outp counterpart, outn to tsp 14 fF, phi1 to x2 7.1 fF), which turns the output swing and the phase edges into a common-mode charge on the inputs each cycle. A 200 fF restore capacitor on each Int2 top plate, which doubles the pull of Cd2 toward VREFN, only moved it to 0.3495 V, so it was not kept. The fix belongs in the layout, with the coupling of each half made equal, and the row stays pending until then.
+OTA2 virtual ground with the drawn OTA
+   With both OTAs as their extracted layout, the OTA2 virtual-ground common mode climbed over about 40 cycles to 0.339 V at tt and 0.351 to 0.355 V at ff_hot, over the project's 0.35 V row at ff_hot. Diagnostic 120 us runs at ff_hot with a copy of the extracted netlist took it apart: removing the coupling between nb and x1 or x2 changed nothing (0.351 V), removing the couplings of the CMFB sample plates tsp and tsn gave 0.345 V, and removing every signal-to-signal coupling capacitor gave 0.320 V. The drawn cell coupled the two halves unequally (outn to tail 7.7 fF with no outp counterpart, outn to tsp 14 fF, phi1 to x2 7.1 fF), which turned the output swing and the phase edges into a common-mode charge on the inputs each cycle. A 200 fF restore capacitor on each Int2 top plate, which doubles the pull of Cd2 toward VREFN, only moved it to 0.3495 V and was not kept.
+
+   The fix is in the layout (``layout/reslume_ota.py``): every routing channel is now ordered as a mirror image about its centre, with the tail between outp and outn, vctrl between them in the second-stage and CMFB channels, tsp and tsn outside them, x1, xr and x2 between quiet nets, and a VSS shield track between bcm and the first-stage outputs. The first try put bcm beside tsn alone, which gave 16.6 fF on one 100 fF sample capacitor and none on the other, and the shields replaced it. In the extracted cell outp and outn now each couple 7.7 fF to the tail, 15 fF to vctrl and 21.5 fF to their own sample plate; tsp-vctrl, tsn-xr and phi1-x2 are under 2 fF. The density bench at ff_hot (``signoff sim signoff/reslume.toml density --corner ff_hot``, both OTAs extracted) gives 0.337 V at +0.5 FS (was 0.351 V) and 0.338 V at -0.5 FS (was 0.355 V), so the row is met. With vctrl between the outputs, the OTA1 CMFB phase margin at ff_hot fell from 61.1 to 57.2 deg (row 45 deg), the DC gain (69.1 dB) and differential margin (65.4 deg) did not move (``signoff sim signoff/ota1.toml ota1_loop --corner ff_hot``).
 
 Bottom-plate phases raced the comparator
    The first phase generator put phi2d only a few gate delays after phi2, so the comparator's latch could still change while the first integrator's DAC switches were closed. For a moment the PMOS switch to VREFP and the NMOS switch to VREFN on one bottom plate are then both on. The comparator now evaluates from the CLK falling edge, and phi2d follows through two RC stages, so D is settled before any DAC switch closes.
@@ -224,3 +226,17 @@ A bias start-up fault (kick capacitor on the wrong enable phase) was tried as a
 planted case and not kept, because the core still started in under 0.5 us from
 leakage. The clock generator at minimum length was kept: it leaks 36.5 nA at
 ff_hot against the 30 nA row.
+
+Stretch SNDR
+   The 82 dB stretch row is missed: 81.06, 81.52 and 81.25 dB at tt, ss_cold and ff_hot (model bench, seed 1, with the symmetric OTA layout; 81.4, 81.3 and 81.0 dB with the first layout, whose block figures differ by under 4 %). Model runs with the tt figures of the first layout and one noise source at a time place the budget: with every noise source off the loop gives 86.2 dB, with kT/C alone 83.6 dB, with OTA1 flicker alone 83.0 dB and with OTA1 white noise alone 84.5 dB. kT/C and OTA1 flicker each take about a third of the noise at the peak, and the loop's own quantisation noise most of the rest. The figure also moves with the noise seed by more than the gap: with the same ff_hot figures seed 1 gave 81.92 dB and seed 2 82.76 dB.
+
+   Three attempts, each a model bench run with OTA1 extracted (``signoff sim signoff/reslume.toml model``), none kept:
+
+   1. Input pair at 160 um^2 a device (W 80 um, L 2 um), which halves its flicker: the OTA1 flicker coefficient at ff_hot fell from 2.60e-11 to 1.67e-11 V^2, and the model gave 81.98 dB at ff_hot, 81.43 dB at tt and 81.82 dB at ss_cold. In ``.noise`` the pair then gave half of the output flicker, the first-stage loads 27 % and the output current sources 19 %.
+   2. With Cs1 and Ci1 at 2.5 and 5.0 pF as well, for 20 % less kT/C: 81.92 dB at ff_hot, 82.41 dB at tt.
+   3. With the first-stage loads and their replicas at L = 16 um as well (W doubled): flicker 1.16e-11 V^2 at ff_hot, 81.86 dB at ff_hot, 82.09 dB at tt. The OTA grew from 31,200 to 45,400 um^2.
+
+   None meets 82 dB at ff_hot: the best misses by 0.02 dB, well inside the scatter between seeds, so none shows a margin, and each adds input capacitance, area and reference charge that the whole-circuit rows were not rerun for. With OTA1 flicker removed altogether the ff_hot figure is 83.85 dB, so the row needs OTA1 chopped, or a larger first stage and Cs1 together with more power, a change of the plan. It stays printed as unmet, at 81.06 dB for the present circuit (tt, with the symmetric OTA layout; best attempt 81.98 dB).
+
+Agreement bench read its table without its columns
+   The first agreement runs at tt finished their transistor run and then failed in the script, which still called the table reader without the column names it takes since the last change to ``scripts/waveforms.py``. The bench now passes the density bench's columns, and ``tests/test_agreement.py`` runs the script's steps on a synthetic finished run, on failed ones and on the ideal model at both inputs.

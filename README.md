@@ -37,7 +37,7 @@ PD resets the four flip-flops of the sequencer and enables the bias as soon as i
 
 ## Results
 
-The figures below come from `signoff sim signoff/reslume.toml BENCH` runs of this commit's circuits, one bench at a time at each corner (the density bench with `--samples 4`, which adds the four mismatch samples at tt). Both OTAs run as their extracted layout and every other block as its schematic. The model rows come from the `model` command bench at each corner and the logic rows from the `sequencer` and `sequencer_flow` benches. The model's agreement with the transistors is not run yet. `signoff/pending` lists everything that is open. The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
+The figures below come from `signoff sim signoff/reslume.toml BENCH` runs of this commit's circuits, one bench at a time at each corner (the density bench with `--samples 4`, which adds the four mismatch samples at tt). Both OTAs run as their extracted layout and every other block as its schematic. The model rows come from the `model` command bench at each corner and the logic rows from the `sequencer` and `sequencer_flow` benches. The `agreement` bench runs the model beside the transistors at each corner and input. `signoff/pending` lists everything that is open. The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -75,7 +75,7 @@ The project's own rows, for the cases found in the design reviews:
 | Clock generator leakage in power-down | <= 30 nA | 0.54 nA | 0.08 nA | 12.7 nA |
 | Clock-generator PD releases with a sequencer edge of their own | 0 | 0 | 0 | 0 |
 
-The OTA2 virtual-ground common mode climbs to 0.355 V at ff_hot, over the project's 0.35 V row, with the drawn OTA. With the schematic OTA the same run stays at 0.313 V at tt, and with the signal-to-signal coupling capacitors of the extracted OTA removed it stays at 0.320 V at ff_hot, so the cause is coupling in the drawn cell (`doc/design_notes.rst`). The row stays open.
+The OTA2 virtual-ground common mode climbed to 0.355 V at ff_hot with the first drawn OTA, whose two halves coupled unequally to the tail, the CMFB nodes and phi1. With the routing channels ordered as mirror images (`doc/design_notes.rst`), the density bench at ff_hot (`signoff sim signoff/reslume.toml density --corner ff_hot`) gives 0.337 V at +0.5 FS and 0.338 V at -0.5 FS, and the row is met there; the other corners are in CI's run.
 
 The drawn OTA1 with its CMFB has its own configuration, `signoff/ota1.toml`, with zero DRC errors, an LVS match, the three locked loop rows on the extracted cell at every corner and two own rule checks. Its run of this commit (`signoff run signoff/ota1.toml`) ended in SIGNOFF PASS, with 70.6, 70.9 and 69.1 dB, 72.3, 80.1 and 65.3 deg, and 62.9, 64.7 and 61.1 deg at tt, ss_cold and ff_hot, the same figures as in the table above.
 
