@@ -23,7 +23,8 @@ SOURCES = {
     "model": "model", "agreement": "model and transistors", "sequencer": "RTL and cells",
     "sequencer_flow": "ORFS flow",
 }
-NETLISTS = {"schematic": "schematics", "layout": "extracted OTA1"}
+# signoff's netlist label, as printed: "schematic" whenever any listed cell runs as its schematic
+NETLISTS = {"schematic": "signoff netlist: schematic", "layout": "signoff netlist: layout"}
 
 
 class TableError(Exception):
@@ -135,7 +136,9 @@ def table(rows, corners, values, run):
     lines += ["     - Simulated"]
     for row in rows:
         mine = [value for value in values if value["row"] == row["name"]]
-        about = row.get("about", row["name"]) + (" (stretch)" if row.get("stretch") else "")
+        about = row.get("about", row["name"])
+        if row.get("stretch") and "(stretch)" not in about:
+            about += " (stretch)"
         lines += [f"   * - {about}", f"     - {limit_text(row)}"]
         for name in columns:
             figures = [value["value"] for value in mine if column(value["where"]) == name]
