@@ -8,16 +8,16 @@ all: sequencer layout
 sequencer: $(SEQUENCER)/reslume_sequencer.spice $(SEQUENCER)/reslume_sequencer.v
 
 # abc hangs in a long TMPDIR, so Yosys runs with /tmp
-$(SEQUENCER)/reslume_sequencer.json $(SEQUENCER)/reslume_sequencer.v &: rtl/reslume_sequencer.sv scripts/sequencer_synth.tcl
+$(SEQUENCER)/reslume_sequencer.json $(SEQUENCER)/reslume_sequencer.v &: rtl/reslume_sequencer.sv rtl/sequencer_synth.tcl
 	mkdir -p $(SEQUENCER)
-	TMPDIR=/tmp yosys -q -l $(SEQUENCER)/yosys.log -c scripts/sequencer_synth.tcl
+	TMPDIR=/tmp yosys -q -l $(SEQUENCER)/yosys.log -c rtl/sequencer_synth.tcl
 
-$(SEQUENCER)/reslume_sequencer.spice: $(SEQUENCER)/reslume_sequencer.json scripts/sequencer_spice.py
-	python3 scripts/sequencer_spice.py $< $(KIT)/spice/sg13g2_stdcell.spice $@
+$(SEQUENCER)/reslume_sequencer.spice: $(SEQUENCER)/reslume_sequencer.json rtl/sequencer_spice.py
+	python3 rtl/sequencer_spice.py $< $(KIT)/spice/sg13g2_stdcell.spice $@
 
 # stock ORFS flow on the sequencer, with its routed figures
 sequencer-flow:
-	bash scripts/sequencer_flow.sh build/sequencer_flow
+	bash flow/sequencer_flow.sh build/sequencer_flow
 
 # OTA1 layout, and its schematic for LVS without the estimated wire loads
 LAYOUT = build/layout
@@ -43,7 +43,7 @@ test:
 
 # real-number model: amplitude sweep with the example parameters
 model:
-	python3 scripts/model_run.py sweep tests/cases/model_params_typical.txt build/model
+	python3 model/model_run.py sweep tests/cases/model_params_typical.txt build/model
 
 # the main job: ones density of the whole circuit at tt, +0.5 of full scale
 density: sequencer
@@ -78,7 +78,7 @@ datasheet: sequencer layout
 	signoff sim signoff/reslume.toml density --corner tt --at input_fs=0.5,-0.5 --out $(DATASHEET)/density -j 4
 	signoff sim signoff/reslume.toml density --corner tt --at input_fs=0,0.25,-0.25 --samples 0 \
 		--out $(DATASHEET)/points -j 3
-	python3 scripts/datasheet_plots.py $(DATASHEET)/model/spec/model doc --workdir $(DATASHEET)/work \
+	python3 doc/datasheet_plots.py $(DATASHEET)/model/spec/model doc --workdir $(DATASHEET)/work \
 		--density $(DATASHEET)/density/spec/density --density $(DATASHEET)/points/spec/density \
 		--run "$(DATASHEET_RUN)"
 
@@ -86,9 +86,9 @@ datasheet: sequencer layout
 # make datasheet-tables RUN=folder-with-reslume-and-ota1 RUN_NAME="what the run was"
 datasheet-tables:
 	test -n "$(RUN)" && test -n "$(RUN_NAME)"
-	python3 scripts/datasheet_table.py signoff/reslume.toml $(RUN)/reslume/spec/values.csv \
+	python3 doc/datasheet_table.py signoff/reslume.toml $(RUN)/reslume/spec/values.csv \
 		doc/datasheet_rows.rst --run "$(RUN_NAME)"
-	python3 scripts/datasheet_table.py signoff/ota1.toml $(RUN)/ota1/spec/values.csv \
+	python3 doc/datasheet_table.py signoff/ota1.toml $(RUN)/ota1/spec/values.csv \
 		doc/datasheet_ota1_rows.rst --run "$(RUN_NAME)"
-	python3 scripts/datasheet_table.py signoff/reslume.toml $(RUN)/reslume/spec/values.csv \
+	python3 doc/datasheet_table.py signoff/reslume.toml $(RUN)/reslume/spec/values.csv \
 		README.md --markdown --run "$(RUN_NAME)"

@@ -55,6 +55,7 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata density.txt v(clk) v(pd) v(ready) v(dout) v(xdut.run) v(xdut.int_rst) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.vg2p) v(xdut.vg2n)
+rusage all
 quit
 .endc
 .end

@@ -8,11 +8,12 @@ rclk clk_src clk 200
 vclr clr_src 0 0
 rclr clr_src clr 200
 
-* differential ramp of 0.25 mV a cycle from -2 mV to +2 mV and back
+* differential ramp of 0.25 mV a cycle from -8 mV to +8 mV and back, wide enough
+* for a 4-sigma comparator offset
 * about 0.55 V, half of it on each side
 vcm cm 0 0.55
-vrp src_p cm pwl(0 -1m 0.5u -1m 31.75u 1m 63u -1m)
-vrn cm src_n pwl(0 -1m 0.5u -1m 31.75u 1m 63u -1m)
+vrp src_p cm pwl(0 -4m 0.5u -4m 125.5u 4m 250.5u -4m)
+vrn cm src_n pwl(0 -4m 0.5u -4m 125.5u 4m 250.5u -4m)
 rinp src_p inp 1k
 rinn src_n inn 1k
 
@@ -27,14 +28,14 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-tran 1n 63u 0 2n
+tran 1n 250.5u 0 2n
 
 * each threshold is known to within one step, their mean to within half a step
 let vh = 0.5 * v(vdd)[0]
 let vdiff = v(src_p) - v(src_n)
 meas tran tup when v(d)=$&vh rise=1 td=2.5u
 meas tran vup find vdiff at=$&tup
-meas tran tdown when v(d)=$&vh fall=1 td=32u
+meas tran tdown when v(d)=$&vh fall=1 td=126u
 meas tran vdown find vdiff at=$&tdown
 print vup vdown
 

@@ -6,12 +6,12 @@ import sys
 import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(0, os.path.join(ROOT, "scripts"))
+sys.path.insert(0, ROOT)
 
-from density_figures import COLUMNS as DENSITY_COLUMNS, density_figures
-from power_figures import COLUMNS as POWER_COLUMNS, power_figures
-from restart_figures import COLUMNS as RESTART_COLUMNS, restart_figures
-from waveforms import WaveformError, mean_between, read_table
+from figures.density_figures import COLUMNS as DENSITY_COLUMNS, density_figures
+from figures.power_figures import COLUMNS as POWER_COLUMNS, power_figures
+from figures.restart_figures import COLUMNS as RESTART_COLUMNS, restart_figures
+from figures.waveforms import WaveformError, mean_between, read_table
 
 VDD = 1.2
 PERIOD = 1953.125e-9
@@ -343,7 +343,7 @@ def test_missing_table(tmp_path):
 
 def test_command_fails_without_table(tmp_path):
     result = subprocess.run(
-        [sys.executable, os.path.join(ROOT, "scripts", "density_figures.py"), str(tmp_path / "absent.txt"),
+        [sys.executable, os.path.join(ROOT, "figures", "density_figures.py"), str(tmp_path / "absent.txt"),
          "--vdd", "1.2", "--input-fs", "0.5"],
         capture_output=True, text=True)
     assert result.returncode != 0
@@ -353,7 +353,7 @@ def test_command_fails_without_table(tmp_path):
 def test_command_fails_without_input_setting(tmp_path):
     environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
     result = subprocess.run(
-        [sys.executable, os.path.join(ROOT, "scripts", "density_figures.py"), str(tmp_path / "absent.txt")],
+        [sys.executable, os.path.join(ROOT, "figures", "density_figures.py"), str(tmp_path / "absent.txt")],
         capture_output=True, text=True, env=environment)
     assert result.returncode == 2
 

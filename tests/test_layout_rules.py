@@ -9,7 +9,7 @@ sys.path.insert(0, os.path.join(ROOT, "tests", "cases"))
 
 from layout_rule_cases import CASES, write
 
-SCRIPT = os.path.join(ROOT, "scripts", "layout_rules.py")
+SCRIPT = os.path.join(ROOT, "layout", "layout_rules.py")
 
 
 def run(*args):

@@ -8,11 +8,10 @@ import numpy as np
 import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(0, os.path.join(ROOT, "scripts"))
+sys.path.insert(0, ROOT)
 
-import loop_reference
-import model_run
-from model_run import ModelError
+from model import loop_reference, model_run
+from model.model_run import ModelError
 
 CASES = os.path.join(ROOT, "tests", "cases")
 IDEAL = os.path.join(CASES, "model_params_ideal.txt")
@@ -78,7 +77,7 @@ def test_unknown_name_raises():
 
 
 def test_cli_fails_on_garbled_file(tmp_path):
-    result = subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "model_run.py"), "density",
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "model", "model_run.py"), "density",
                              os.path.join(CASES, "model_params_garbled.txt"), str(tmp_path), "--vin", "0.25"],
                             capture_output=True, text=True)
     assert result.returncode != 0

@@ -6,9 +6,9 @@ import sys
 import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(0, os.path.join(ROOT, "scripts"))
+sys.path.insert(0, ROOT)
 
-from model_parameters import (MeasurementError, cap_sizes, corner_settings, crossover, integration_time,
+from model.model_parameters import (MeasurementError, cap_sizes, corner_settings, crossover, integration_time,
                               noise_bandwidth, noise_fit, printed, read_columns, slew, spice_number, swing,
                               swing_points, windowed_noise)
 

@@ -8,7 +8,7 @@ import sys
 
 import klayout.db as db
 
-sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "scripts"))
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "layout"))
 from layout_rules import kit_layers  # noqa: E402
 
 # name: (shapes as (layer, x0, y0, x1, y1) in um, expected figures; a missing lu_b_worst_um means none)

@@ -6,9 +6,9 @@ import re
 import subprocess
 import sys
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from icarus import CHIP_SOURCES, ROOT, IcarusError, compile_bench, figure, run_bench
-import model_run
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from model import model_run
+from model.icarus import CHIP_SOURCES, ROOT, IcarusError, compile_bench, figure, run_bench
 
 KIT_VERILOG = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.ref", "sg13g2_stdcell",
                            "verilog")
@@ -34,7 +34,7 @@ def synthesise(workdir):
     """The RTL through the project's synthesis script, so the reset test sees the cells of this RTL."""
     environment = dict(os.environ, SEQUENCER_OUT=workdir, TMPDIR="/tmp")
     result = subprocess.run(["yosys", "-q", "-l", os.path.join(workdir, "yosys.log"), "-c",
-                             os.path.join(ROOT, "scripts", "sequencer_synth.tcl")],
+                             os.path.join(ROOT, "rtl", "sequencer_synth.tcl")],
                             cwd=ROOT, env=environment, capture_output=True, text=True)
     gates = os.path.join(workdir, "reslume_sequencer.v")
     if result.returncode != 0 or not os.path.exists(gates):

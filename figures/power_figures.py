@@ -4,8 +4,8 @@ import argparse
 import os
 import sys
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from waveforms import WaveformError, command_inputs, crossings, first_crossing, mean_between, read_table, report
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from figures.waveforms import WaveformError, command_inputs, crossings, first_crossing, mean_between, read_table, report
 
 # pin voltage and the bench source that feeds it; ngspice counts a source's
 # current positive into its plus node, so the current into the macro is -i

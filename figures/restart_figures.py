@@ -4,8 +4,8 @@ import argparse
 import os
 import sys
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from waveforms import (WaveformError, command_inputs, common_mode, crossings, first_crossing, read_table, report,
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from figures.waveforms import (WaveformError, command_inputs, common_mode, crossings, first_crossing, read_table, report,
                        sequence_figures, value_at)
 
 COLUMNS = ["v(vdd)", "v(clk)", "v(pd)", "v(ready)", "v(xdut.run)", "v(xdut.int_rst)", "v(xdut.o1p)", "v(xdut.o1n)"]

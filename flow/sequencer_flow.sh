@@ -41,6 +41,6 @@ done
 FIGURES_REPORT=$work/figures/route_check.rpt FIGURES_DRC=$work/figures/route_drc.rpt \
     openroad -no_init -exit "$root/flow/sequencer/route_check.tcl" > figures/route_check.log 2>&1
 
-python3 "$root/scripts/flow_figures.py" \
+python3 "$root/flow/flow_figures.py" \
     --slow figures/timing_slow.rpt --fast figures/timing_fast.rpt \
     --route figures/route_check.rpt --drc figures/route_drc.rpt

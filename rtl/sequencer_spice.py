@@ -82,8 +82,8 @@ def main(json_path, kit_path, out_path):
             used.append(kind)
 
     ports = " ".join(port_order + ["vdd", "vss"])
-    text = ["* Generated from rtl/reslume_sequencer.sv by scripts/sequencer_synth.tcl (Yosys) "
-            "and scripts/sequencer_spice.py, do not edit",
+    text = ["* Generated from rtl/reslume_sequencer.sv by rtl/sequencer_synth.tcl (Yosys) "
+            "and rtl/sequencer_spice.py, do not edit",
             f".subckt {TOP} {ports}"] + instances + [".ends", "", "* kit cells, copied from " + kit_path]
     text += [kit_bodies[kind] for kind in sorted(used)]
     open(out_path, "w").write("\n".join(text) + "\n")

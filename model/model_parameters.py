@@ -10,8 +10,8 @@ import resource
 import subprocess
 import sys
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from waveforms import WaveformError, read_table
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from figures.waveforms import WaveformError, read_table
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BENCHES = os.path.join(ROOT, "benches")
@@ -416,7 +416,7 @@ def ota_figures(ota, workdir, logs):
     return figures, current
 
 
-def measure(header, netlist, workdir):
+def measure(header, netlist, workdir, workers=2):
     """Every figure of the parameter file, at the corner of header, from the cells of netlist."""
     with open(header) as handle:
         temperature, supply = corner_settings(handle.read())
@@ -428,7 +428,7 @@ def measure(header, netlist, workdir):
                                      "model_ota2_step.sp", "model_comparator.sp", "model_ota1_noise.sp",
                                      "model_ota2_noise.sp", "model_comparator_noise.sp", "model_rsil_noise.sp"]}
     decks["model_caps.sp"] = tuple(cap_parameters(sizes))
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         futures = {bench: pool.submit(run_deck, bench, header, netlist, workdir, extra)
                    for bench, extra in decks.items()}
         logs = {bench: future.result() for bench, future in futures.items()}
