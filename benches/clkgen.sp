@@ -2,16 +2,8 @@ Clock generator phases, supply current and power-down leakage at 512 kHz
 
 vdd vdd 0 {vdd}
 
-* 512 kHz clock through 200 ohm, rising edges at 1 us + k * 1953.125 ns
-* Each 5 ns edge is a linear ramp with a breakpoint every 0.5 ns, which bounds
-* the solver's step across it, as in the whole-circuit benches.
-vclk clk_source 0 pwl(0 0 1u 0 1.0005u {0.1*vdd} 1.001u {0.2*vdd} 1.0015u {0.3*vdd} 1.002u {0.4*vdd}
-+ 1.0025u {0.5*vdd} 1.003u {0.6*vdd} 1.0035u {0.7*vdd} 1.004u {0.8*vdd} 1.0045u {0.9*vdd} 1.005u {vdd}
-+ 1.9765625u {vdd} 1.9770625u {0.9*vdd} 1.9775625u {0.8*vdd} 1.9780625u {0.7*vdd} 1.9785625u {0.6*vdd}
-+ 1.9790625u {0.5*vdd} 1.9795625u {0.4*vdd} 1.9800625u {0.3*vdd} 1.9805625u {0.2*vdd} 1.9810625u {0.1*vdd}
-+ 1.9815625u 0 2.953125u 0) r=1u
-rclk clk_source clk 200
-cclk clk 0 50f
+* bench clock and the PD pin
+.include benches/clock_pins.inc
 
 * PD releases, each followed by run and a PD entry
 * low: PD falls at 4.5 us while CLK is low, first clk_seq edge at rising edge 2
@@ -32,8 +24,6 @@ vpd pd_source 0 pwl(0 {vdd} 4.5u {vdd} 4.5005u {0.9*vdd} 4.501u {0.8*vdd} 4.5015
 + 112.325125u 0 121.5u 0 121.5005u {0.1*vdd} 121.501u {0.2*vdd} 121.5015u {0.3*vdd}
 + 121.502u {0.4*vdd} 121.5025u {0.5*vdd} 121.503u {0.6*vdd} 121.5035u {0.7*vdd} 121.504u {0.8*vdd}
 + 121.5045u {0.9*vdd} 121.505u {vdd})
-rpd pd_source pd 200
-cpd pd 0 50f
 
 * run rises 10 ns after rising edges 5, 52 and 59 and falls with PD, as the
 * sequencer's run is reset by it

@@ -26,12 +26,12 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - A PD pulse of 1 us between two CLK rising edges is not seen by a synchroniser, so READY stays high over wrong bits.
      - serious
      - PD resets the sequencer asynchronously. READY falls with PD and the whole sequence restarts.
-     - Own rows ``ready_fall_at_pd`` and ``wake_after_pulse`` (restart bench, a 1 us PD pulse after READY, every corner); pending: the sequencer bench case with a short PD pulse
+     - Own rows ``ready_fall_at_pd`` and ``wake_after_pulse`` (restart bench, a 1 us PD pulse after READY, every corner); the sequencer bench's 1 us PD pulse case (``sequencer_bench_failures``)
    * - DR-4
      - After a long power-down the SC CMFB capacitors drift, and OTA1's output common mode is 0.13 to 0.17 V off at READY.
      - minor
      - After PD falls and until the phases start, the CMFB sample and hold capacitors are preset to their working charge with the bias running (RV-5).
-     - ``ones_error`` rows at every corner; own rows ``ota1_cm_at_release`` and ``ota2_cm_at_release``; the density bench prints ``o1_cm_at_ready``
+     - ``ones_error`` rows at every corner; own rows ``ota1_cm_in_reset`` and ``ota2_cm_in_reset``; the density bench prints ``o1_cm_at_ready``
    * - DR-5
      - Loop benches held in phase 2 have no DC path at the virtual grounds or the CMFB control node, and a resistor across Ci1 puts the virtual ground at 0.55 V, where the PMOS pair has no headroom.
      - serious
@@ -41,7 +41,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - The second integrator samples OTA1 while it integrates, so with a single capacitor in Int2 the NTF is not (1-z^-1)^2.
      - minor
      - Int2 has its own DAC capacitor, Cs2/Cd2/Ci2 = 0.4/0.2/1.6 pF, so b2 = a1 a2.
-     - ``ones_error`` rows; pending: model bench and its difference-equation test against (1-z^-1)^2
+     - ``ones_error`` rows; the ``model_peak_sndr`` row, and the model's test against an ideal difference-equation loop (``tests/test_model.py``)
    * - DR-7
      - About 800 devices and 600 time points per cycle give 19 to 32 minutes per 256-cycle input, past the bench and CI time limits.
      - serious
@@ -51,7 +51,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - The quantization noise at -6 dBFS is 1.2e-10 V^2 in a difference-equation run, so the peak SNDR is about 81 dB, not 82 dB.
      - minor
      - The plan expects about 81 dB. The 76 dB row keeps its margin and the 82 dB stretch row is printed as it falls.
-     - Pending: ``model_peak_sndr`` row and its stretch row
+     - ``model_peak_sndr`` row (met at every corner); the stretch row ``model_peak_sndr_stretch`` is missed and stays in ``signoff/pending`` after three recorded attempts
    * - R2-1
      - In phi1 each Cd2 bottom plate steps from VREFN to VREFP or stays, a mean step of +0.25 V, so every cycle pumps 50 fC of common-mode charge into each OTA2 virtual ground. The CMFB fixes only the output, and the virtual ground climbs toward 0.5 V, where the NMOS switches and the PMOS pair lose their headroom at ss_cold.
      - serious
@@ -81,7 +81,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - The OTA2 virtual-ground common mode climbed to 0.44 V at tt, because the outputs sat at 0.36 to 0.46 V in reset with the second stage diode-connected, and only the moving Cd2 unit pulled the common mode back in phi1.
      - serious
      - The CMFB holds the shorted outputs at 0.55 V in reset, and each Cd2 unit sits on a reference in both phases.
-     - Own rows ``ota2_vg_cm_high`` and ``ota2_vg_cm_low`` (read at the end of both phases); the high row is met at tt and ss_cold and missed at ff_hot (0.355 V) with the drawn OTA, and stays pending
+     - Own rows ``ota2_vg_cm_high`` and ``ota2_vg_cm_low`` (read at the end of both phases), met at every corner with the drawn OTA after its routing channels were mirrored
    * - RV-3
      - The loop benches copied the integrator devices by hand and had drifted from the circuits.
      - minor
@@ -96,7 +96,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - A CMFB preset while the integrators are in reset senses nothing, so the outputs sit at their open-loop level, and a preset made in power-down uses a bias that is off.
      - serious
      - From PD falling until the phases start, the OTA outputs are held on VREFP and VREFN with the second stage off, the control node on nb and the sample capacitors on VREFP, VREFN and nb, so both capacitor pairs take their working charge from the running bias. Then, for one period with the phases running, the outputs and the first-stage outputs are shorted while the CMFB sets the common mode.
-     - Own rows ``ota1_cm_at_release`` and ``ota2_cm_at_release`` (0.55 V within 30 mV at the reset release, every corner)
+     - Own rows ``ota1_cm_in_reset`` and ``ota2_cm_in_reset`` (0.55 V within 30 mV at the phase ends of the last period before the reset release, every corner)
    * - RV-6
      - The plan's CPU arithmetic gave 8 CPU-min where 500 devices give 12.8.
      - serious

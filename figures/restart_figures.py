@@ -5,41 +5,55 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from figures.waveforms import (WaveformError, command_inputs, common_mode, crossings, first_crossing, read_table, report,
-                       sequence_figures, value_at)
+from figures.waveforms import (WaveformError, command_inputs, common_mode, first_crossing, read_table, report,
+                               sequence_figures, value_at)
 
 COLUMNS = ["v(vdd)", "v(clk)", "v(pd)", "v(ready)", "v(xdut.run)", "v(xdut.int_rst)", "v(xdut.o1p)", "v(xdut.o1n)"]
+
+
+def power_on_release(table, vdd):
+    """The PD release after the supply ramp, once PD was seen high through the ramp."""
+    time = table["time"]
+    supply, pd = table["v(vdd)"], table["v(pd)"]
+    release = first_crossing(time, pd, vdd / 2, rising=False, what="PD")
+    ramp_end = first_crossing(time, supply, 0.99 * vdd, rising=True, what="VDD")
+    if release < ramp_end:
+        raise WaveformError("PD falls before VDD has ramped up")
+    # from a tenth of VDD on, since the PD pin lags its source by picoseconds
+    if any(p < 0.9 * s for t, s, p in zip(time, supply, pd) if t <= ramp_end and s >= 0.1 * vdd):
+        raise WaveformError("PD is not high while VDD ramps up")
+    return release
 
 
 def restart_figures(table, vdd):
     time = table["time"]
     half = vdd / 2
 
-    # power-on: READY must be high, after its last rise, when the PD pulse comes.
-    # With PD low the sequencer counts through the supply ramp, so READY can rise
-    # before the ramp ends; the time runs from the start of the ramp.
-    ramp_start = first_crossing(time, table["v(vdd)"], 0.1 * vdd, rising=True, what="VDD")
-    pulse = first_crossing(time, table["v(pd)"], half, rising=True, what="PD")
-    if value_at(time, table["v(ready)"], pulse) < half:
-        raise WaveformError("READY is not high when the PD pulse starts")
-    rises = [edge for edge in crossings(time, table["v(ready)"], half, rising=True) if edge < pulse]
-    if not rises:
-        raise WaveformError("READY never rises before the PD pulse")
-    o1_cm = common_mode(table, "v(xdut.o1p)", "v(xdut.o1n)", pulse)
+    # power-on: READY held low until PD falls, then the whole sequence
+    # READY's level is read as a magnitude, so that an undershoot counts as well
+    release = power_on_release(table, vdd)
+    held = max(abs(v) for t, v in zip(time, table["v(ready)"]) if t <= release)
+    power_on = sequence_figures(table, vdd, release)
+    o1_cm = common_mode(table, "v(xdut.o1p)", "v(xdut.o1n)", power_on["ready"])
 
     # the pulse: READY falls with PD and the whole sequence restarts
+    pulse = first_crossing(time, table["v(pd)"], half, rising=True, start=release, what="PD")
+    if value_at(time, table["v(ready)"], pulse) < half:
+        raise WaveformError("READY is not high when the PD pulse starts")
     ready_fall = first_crossing(time, table["v(ready)"], half, rising=False, start=pulse, what="READY")
-    release = first_crossing(time, table["v(pd)"], half, rising=False, start=pulse, what="PD")
-    if ready_fall > release:
+    pulse_release = first_crossing(time, table["v(pd)"], half, rising=False, start=pulse, what="PD")
+    if ready_fall > pulse_release:
         raise WaveformError("READY stays high through the PD pulse")
-    sequence = sequence_figures(table, vdd, release)
+    restart = sequence_figures(table, vdd, pulse_release)
 
     return {
-        "power_on_ready_us": (rises[-1] - ramp_start) * 1e6,
-        "power_on_o1_cm": o1_cm,
+        "ready_before_release_v": held,
+        "power_on_wake_us": (power_on["ready"] - release) * 1e6,
+        "power_on_skips": power_on["skips"],
+        "power_on_o1_cm_at_ready": o1_cm,
         "ready_fall_ns": (ready_fall - pulse) * 1e9,
-        "wake_after_pulse_us": (sequence["ready"] - release) * 1e6,
-        "sequence_skips": sequence["skips"],
+        "wake_after_pulse_us": (restart["ready"] - pulse_release) * 1e6,
+        "sequence_skips": restart["skips"],
     }
 
 

@@ -310,6 +310,25 @@ def test_power_settling_longer_than_power_down(tmp_path):
         power_figures(table, VDD, 40e-6)
 
 
+def test_power_run_stopped_in_power_down(tmp_path):
+    # a run that stopped at 80 us, before the second wake
+    table = power_table(tmp_path, 100e-9, 50e-6, 0.0)
+    kept = sum(t <= 80e-6 for t in table["time"])
+    table = {name: values[:kept] for name, values in table.items()}
+    with pytest.raises(WaveformError, match="PD"):
+        power_figures(table, VDD, 15e-6)
+
+
+@pytest.mark.parametrize("case", ["power_garbled.txt", "missing_column.txt"])
+def test_power_command_fails_on_bad_table(case):
+    result = subprocess.run(
+        [sys.executable, os.path.join(ROOT, "figures", "power_figures.py"), os.path.join(CASES, case),
+         "--vdd", "1.2", "--settle-us", "15"],
+        capture_output=True, text=True)
+    assert result.returncode == 1
+    assert result.stdout == ""
+
+
 # tables and averages
 
 def test_mean_of_a_ramp():
@@ -360,43 +379,122 @@ def test_command_fails_without_input_setting(tmp_path):
 
 # restart
 
+RAMP = 10e-6
+# PD falls 10 ns after rising edge 5, over 5 ns
+RELEASE = rising_edge(5) + 12.5e-9
 PULSE = (25.388e-6, 26.383e-6)
 
 
-def restart_table(tmp_path, ready_on=18.0e-6, ready_fall_delay=100e-9, restart_edges=(1, 2, 3)):
-    """Power-on READY at ready_on, a PD pulse, then run, reset release and READY on the
-    given CLK rising edges after the pulse (edge 0 is the first after PD falls)."""
-    after = [rising_edge(k) for k in range(30) if rising_edge(k) > PULSE[1]]
-    run_at, release_at, ready_at = (after[k] for k in restart_edges)
+def o1_common_mode(t):
+    # rises 2 mV a microsecond, so the moment of the reading shows
+    return 0.50 + 2e3 * t
+
+
+def restart_table(tmp_path, power_on_edges=(1, 2, 3), restart_edges=(1, 2, 3), ready_fall_delay=100e-9,
+                  release=RELEASE, pd_in_ramp=True, stop=40e-6):
+    """VDD ramps over 10 us with PD following it, PD falls at release, and run, reset release
+    and READY follow on the given CLK rising edges after it (edge 0 is the first after PD
+    falls); then a PD pulse and the same steps after its end."""
+    def edges_after(moment, indices):
+        after = [rising_edge(k) for k in range(30) if rising_edge(k) > moment]
+        return [after[k] for k in indices]
+
+    run_on, reset_off, ready_on = edges_after(release, power_on_edges)
+    run_again, reset_again, ready_again = edges_after(PULSE[1], restart_edges)
+
+    def supply(t):
+        return VDD * min(1.0, t / RAMP)
+
+    def pd(t):
+        if PULSE[0] <= t < PULSE[1]:
+            return VDD
+        if not pd_in_ramp:
+            return 0.0
+        # falls over 100 ns, through VDD/2 at release, so that points on the edge come before it
+        return supply(t) * min(1.0, max(0.0, 0.5 - (t - release) / 100e-9))
 
     def ready(t):
-        if t < ready_on:
-            return 0.0
-        if t < PULSE[0] + ready_fall_delay:
+        if ready_on <= t < PULSE[0] + ready_fall_delay:
             return VDD
-        return VDD if t >= ready_at else 0.0
+        return VDD if t >= ready_again else 0.0
+
+    def run(t):
+        return VDD if run_on <= t < PULSE[0] or t >= run_again else 0.0
+
+    def reset(t):
+        if t < reset_off:
+            return supply(t)
+        return VDD if PULSE[0] <= t < reset_again else 0.0
 
     signals = {
-        "v(vdd)": lambda t: VDD * min(1.0, t / 10e-6),
+        "v(vdd)": supply,
         "v(clk)": clock,
-        "v(pd)": lambda t: VDD if PULSE[0] <= t < PULSE[1] else 0.0,
+        "v(pd)": pd,
         "v(ready)": ready,
-        "v(xdut.run)": lambda t: 0.0 if PULSE[0] <= t < run_at else VDD,
-        "v(xdut.int_rst)": lambda t: VDD if PULSE[0] <= t < release_at else 0.0,
-        "v(xdut.o1p)": lambda t: 0.62,
-        "v(xdut.o1n)": lambda t: 0.50,
+        "v(xdut.run)": run,
+        "v(xdut.int_rst)": reset,
+        "v(xdut.o1p)": lambda t: o1_common_mode(t) + 0.06,
+        "v(xdut.o1n)": lambda t: o1_common_mode(t) - 0.06,
     }
-    return written_table(tmp_path / "restart.txt", RESTART_COLUMNS, signals, 40e-6)
+    return written_table(tmp_path / "restart.txt", RESTART_COLUMNS, signals, stop)
 
 
 def test_restart_known_sequence(tmp_path):
     figures = restart_figures(restart_table(tmp_path), VDD)
-    # VDD passes 10 % of its 10 us ramp at 1 us
-    assert figures["power_on_ready_us"] == pytest.approx(17.0, abs=0.03)
-    assert figures["power_on_o1_cm"] == pytest.approx(0.56)
+    assert figures["ready_before_release_v"] == pytest.approx(0.0, abs=1e-12)
+    # release after edge 5, READY on edge 9
+    assert figures["power_on_wake_us"] == pytest.approx((rising_edge(9) - RELEASE) * 1e6, abs=0.03)
+    assert figures["power_on_skips"] == 0
+    assert figures["power_on_o1_cm_at_ready"] == pytest.approx(o1_common_mode(rising_edge(9)), abs=1e-4)
     assert figures["ready_fall_ns"] == pytest.approx(100.0, abs=1e-3)
     assert figures["wake_after_pulse_us"] == pytest.approx((rising_edge(16) - PULSE[1]) * 1e6, abs=0.03)
     assert figures["sequence_skips"] == 0
+
+
+@pytest.mark.parametrize("first, second", [(0.3, 0.1), (0.1, 0.3), (-0.3, 0.1)])
+def test_restart_ready_glitches_before_release(tmp_path, first, second):
+    table = restart_table(tmp_path)
+    glitches = {3e-6: first, 7e-6: second}
+
+    def glitch(t):
+        return sum(level for moment, level in glitches.items() if moment <= t < moment + 0.2e-6)
+
+    table["v(ready)"] = [v + glitch(t) for t, v in zip(table["time"], table["v(ready)"])]
+    assert restart_figures(table, VDD)["ready_before_release_v"] == pytest.approx(0.3)
+
+
+def test_restart_ready_before_release(tmp_path):
+    # a chain that starts at 1 raises READY in the ramp
+    table = restart_table(tmp_path)
+    table["v(ready)"] = [VDD if 8e-6 <= t < RELEASE else v for t, v in zip(table["time"], table["v(ready)"])]
+    assert restart_figures(table, VDD)["ready_before_release_v"] == pytest.approx(VDD)
+
+
+def test_restart_power_on_release_with_ready(tmp_path):
+    figures = restart_figures(restart_table(tmp_path, power_on_edges=(1, 3, 3)), VDD)
+    assert figures["power_on_skips"] == 2
+    assert figures["sequence_skips"] == 0
+
+
+def test_restart_power_on_early_phases(tmp_path):
+    # phases 0.2 us after the release, less than half a period; run to reset
+    # release is then also far from one period
+    table = restart_table(tmp_path)
+    run_on = RELEASE + 0.2e-6
+    table["v(xdut.run)"] = [VDD if run_on <= t < PULSE[0] else v for t, v in zip(table["time"], table["v(xdut.run)"])]
+    figures = restart_figures(table, VDD)
+    assert figures["power_on_skips"] == 2
+    assert figures["power_on_wake_us"] == pytest.approx((rising_edge(9) - RELEASE) * 1e6, abs=0.03)
+
+
+def test_restart_pd_low_in_ramp(tmp_path):
+    with pytest.raises(WaveformError, match="not high while VDD ramps"):
+        restart_figures(restart_table(tmp_path, pd_in_ramp=False), VDD)
+
+
+def test_restart_release_in_ramp(tmp_path):
+    with pytest.raises(WaveformError, match="before VDD has ramped up"):
+        restart_figures(restart_table(tmp_path, release=rising_edge(3) + 12.5e-9), VDD)
 
 
 def test_restart_slow_ready_fall(tmp_path):
@@ -407,6 +505,7 @@ def test_restart_slow_ready_fall(tmp_path):
 def test_restart_release_with_ready(tmp_path):
     figures = restart_figures(restart_table(tmp_path, restart_edges=(1, 3, 3)), VDD)
     assert figures["sequence_skips"] == 2
+    assert figures["power_on_skips"] == 0
 
 
 def test_restart_ready_through_pulse(tmp_path):
@@ -416,10 +515,27 @@ def test_restart_ready_through_pulse(tmp_path):
 
 
 def test_restart_ready_low_at_pulse(tmp_path):
+    table = restart_table(tmp_path)
+    table["v(ready)"] = [0.0 if 20e-6 <= t < PULSE[0] else v for t, v in zip(table["time"], table["v(ready)"])]
     with pytest.raises(WaveformError, match="not high"):
-        restart_figures(restart_table(tmp_path, ready_on=30e-6), VDD)
+        restart_figures(table, VDD)
+
+
+def test_restart_run_stopped_before_pulse(tmp_path):
+    # a run that stopped at 22 us
+    with pytest.raises(WaveformError, match="PD"):
+        restart_figures(restart_table(tmp_path, stop=22e-6), VDD)
 
 
 def test_restart_missing_column(tmp_path):
     with pytest.raises(WaveformError, match="lacks the columns"):
         read_table(os.path.join(CASES, "missing_column.txt"), RESTART_COLUMNS)
+
+
+@pytest.mark.parametrize("case", ["restart_garbled.txt", "missing_column.txt"])
+def test_restart_command_fails_on_bad_table(case):
+    result = subprocess.run(
+        [sys.executable, os.path.join(ROOT, "figures", "restart_figures.py"), os.path.join(CASES, case), "--vdd", "1.2"],
+        capture_output=True, text=True)
+    assert result.returncode == 1
+    assert result.stdout == ""

@@ -33,7 +33,7 @@ The circuits are hand-written SPICE under `circuits/`, one block a file. The seq
 
 ## Power-up
 
-PD resets the four flip-flops of the sequencer and enables the bias as soon as it falls. Until the phases start, the OTA outputs are held on VREFP and VREFN and the CMFB capacitors take their working charge from the running bias. The sequencer clock comes through a latch that releases only while CLK is low, so PD's release never makes a clock edge. The phases start on the second CLK rising edge after the release, the integrators leave reset one period later with the CMFB holding the shorted outputs at 0.55 V, and READY rises one period after that, 7.8 us after PD falls at the slowest phase.
+PD must be high while VDD ramps up, as the controller that drives it is in reset then. The kit flip-flops of the sequencer have no power-on state, and a ramp with PD low could leave READY high before the integrators were ever reset. PD resets the four flip-flops of the sequencer and enables the bias as soon as it falls. Until the phases start, the OTA outputs are held on VREFP and VREFN and the CMFB capacitors take their working charge from the running bias. The sequencer clock comes through a latch that releases only while CLK is low, so PD's release never makes a clock edge. The phases start on the second CLK rising edge after the release, the integrators leave reset one period later with the CMFB holding the shorted outputs at 0.55 V, and READY rises one period after that, 7.8 us after PD falls at the slowest phase.
 
 ## Results
 
