@@ -21,8 +21,10 @@ from model.icarus import CHIP_SOURCES, ROOT, IcarusError, compile_bench, figure,
 DENSITY_DECK = os.path.join(ROOT, "benches", "density.sp")
 MOS_MASTERS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
 # solver statistics that the deck's rusage prints at its end
-STATISTICS = {"iterations": "Transient iterations", "accepted_points": "Accepted timepoints",
-              "rejected_points": "Rejected timepoints", "analysis_s": "Total analysis time (seconds)"}
+STATISTICS = {"iterations": "Total iterations", "accepted_points": "Accepted timepoints",
+              "rejected_points": "Rejected timepoints"}
+# ngspice ends a stopped transient with exit status 0
+STOPS = ("error", "timestep too small", "aborted")
 
 
 class DensityError(Exception):
@@ -125,7 +127,14 @@ def solver_statistics(log):
 
 
 def ngspice_errors(log):
-    return [line for line in log.splitlines() if "error" in line.lower()]
+    return [line.strip() for line in log.splitlines() if any(stop in line.lower() for stop in STOPS)]
+
+
+def wait_for(process):
+    """Exit status and CPU seconds of a finished child."""
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, usage.ru_utime + usage.ru_stime
 
 
 def start_transistors(header, netlist, input_fs, workdir):
@@ -138,7 +147,7 @@ def start_transistors(header, netlist, input_fs, workdir):
 
 
 def transistor_density(process, log, workdir, vdd, input_fs):
-    status = process.wait()
+    status, cpu = wait_for(process)
     log.close()
     with open(log.name) as handle:
         text = handle.read()
@@ -146,7 +155,7 @@ def transistor_density(process, log, workdir, vdd, input_fs):
     if status != 0 or errors:
         raise DensityError(f"ngspice failed ({status}): {'; '.join(errors[:3])}")
     figures = density_figures(read_table(os.path.join(workdir, "density.txt"), COLUMNS), vdd, input_fs)
-    return figures, solver_statistics(text)
+    return figures, {**solver_statistics(text), "cpu_s": cpu}
 
 
 def model_density(params, workdir, input_fs, cycles=CYCLES):

@@ -28,6 +28,12 @@ The CPU time of one density run at tt, with the ramped bench edges, was 1,150 CP
 
 The four-flip-flop sequencer was the first attempt and gained nothing, since the latch, the preset and the driven Cd2 units took back its devices. The looser reltol moved no count at tt, but it was not checked at the other corners and samples, so sign-off keeps reltol 1e-4. The budget of 12 CPU-min (720 s) is missed after these three attempts, with a best figure of 1,383 CPU-s, and stays open. The whole density set of sign-off (14 runs) took 66 minutes of wall time on seven cores.
 
+The simulated netlist now holds 485 MOS, as the density bench counts it through the cells and includes of each run (``simulated_mos``): the sequencer 154, the clock generator 54, the second integrator 48, the first 30, the comparator 26, the bias 13, and the two extracted OTAs 80 each, since Magic makes every finger and dummy a device of its own.
+
+The agreement bench simulated six of the whole-circuit cases a second time. The density bench now runs the model's block benches and the model beside the transistors in its nominal runs and prints ``density_difference`` itself, so each case is simulated once, and it prints the transistor run's CPU time, Newton iterations and accepted and rejected points with its figures.
+
+A fourth attempt put KLU and reltol 1e-3 in the density deck. Since the density figures move in their last digits even with the order of the deck's elements, a setting is adopted only where every figure of every run that uses it holds: all 14 density runs, power, restart and clkgen at every corner, with ones counts exact, wake within 10 ns, common-mode figures within 2 mV and power within 1 %. The ff_hot run at +0.5 FS stopped at 122.1 us with timestep too small (node vrefn, 842 CPU-s up to the stop with its block benches), which the old settings never did, so the setting was not adopted and the other runs of the attempt were ended unfinished. The comparison runs with the old settings were ended too, because signoff's 40-minute limit stopped the first ones when 14 runs shared the eight cores with other work, at more than 2,100 CPU-s each. The density bench now allows 60 minutes. The per-run figures of the clean-clone sign-off run in the README are the reference for the next attempt. Co-simulating the sequencer's flip-flops in the mismatch-sample runs was not tried.
+
 The power-down current at ff_hot is 128.9 nA (power bench, both OTAs extracted), against 200 nA: 117.4 nA from VDD and 11.4 nA from the references. The first circuit drew 148.5 nA. The active power at tt is 48.3 uW, of which the preset replicas of the two OTAs take about 3.6 uW.
 
 Whole circuit
@@ -40,7 +46,7 @@ Whole-circuit operating point did not converge
    The density deck stopped at its first step because the DC solution of the whole circuit, with its floating switch and capacitor nodes, did not converge. The whole-circuit decks now ramp the supply, references and inputs up in 0.5 us with PD high and start the transient with ``uic``. The modulator therefore starts from a powered-down state, as it does on the chip.
 
 Whole-circuit runs stopped at clock edges
-   With ``pulse`` sources the whole-circuit transients stopped with ``timestep too small`` 2 to 3 ns into a CLK edge, about once per 100 us at tt, and always named node VREFP, which says nothing about the cause. Shunts, gmin, Newton iterations, pivot tolerances, trapezoidal integration, KLU, current tolerances, reltol, plain resistors and pin wiring each failed or only moved the stop. Every 5 ns bench edge (CLK and PD) is now a linear PWL ramp with a breakpoint every 0.5 ns, repeated each period, which bounds the solver's step across the edge. The edge time, the 200 ohm source and the 50 fF pin wiring are unchanged. With it both tt runs of the first circuit ran their 517 us (ones densities 0.75 and 0.2461, READY 11.71 us after PD), and so does every density, power and restart run of the present circuit at the corners that its rows use. The power bench forced to ss_cold, where it carries no row, still stopped 0.14 us into its supply ramp, before any clock edge; that case is not mended. The kit's models are used unchanged.
+   With ``pulse`` sources the whole-circuit transients stopped with ``timestep too small`` 2 to 3 ns into a CLK edge, about once per 100 us at tt, and always named node VREFP, which says nothing about the cause. Shunts, gmin, Newton iterations, pivot tolerances, trapezoidal integration, KLU, current tolerances, reltol, plain resistors and pin wiring each failed or only moved the stop. Every 5 ns bench edge (CLK and PD) is now a linear PWL ramp with a breakpoint every 0.5 ns, repeated each period, which bounds the solver's step across the edge. The edge time, the 200 ohm source and the 50 fF pin wiring are unchanged. With it both tt runs of the first circuit ran their 517 us (ones densities 0.75 and 0.2461, READY 11.71 us after PD), and so does every density, power and restart run of the present circuit at the corners that its rows use. The power bench forced to ss_cold, where it then carried no row, once stopped 0.14 us into its supply ramp, before any clock edge. The stop did not come back in any later run at ss_cold, with the drawn or the schematic OTAs, nor in the tree of the commit that had recorded it, so its cause is not known. The power bench now runs at every corner under the row ``active_power_corners``, where a stop voids the row. The kit's models are used unchanged.
 
 OTA2 virtual ground climbed
    In the first circuit the OTA2 virtual-ground common mode climbed to 0.44 V at tt over the 256 cycles. The OTA outputs sat at 0.36 to 0.46 V in reset, where the second stage was diode-connected, so Ci2 stored a common-mode error, and in phi1 only the Cd2 unit that moved pulled it back, since the resting unit and Cs2's shorted bottom plates floated. Each Cd2 unit now sits on a reference in both phases, and the outputs are held at 0.55 V in reset (see the OTA section). The highest OTA2 virtual-ground common mode at the phase ends over the 256 cycles is now 0.313 V at tt with the schematic OTA.
@@ -176,7 +182,9 @@ Five flip-flops for the count
    The Johnson count used five flip-flops, 160 of the whole circuit's 385 devices. With the clock-enable latch the reset release needs only one resynchronising stage, so four flip-flops in a shift chain give the phases on the second edge, the reset release on the third and READY on the fourth, each a whole period apart.
 
 Power-on with PD low
-   With PD low from power-on the flip-flops are never reset, so the chain counts through the supply ramp and READY can rise before VDD has settled. The restart bench shows READY 7.8 us after the start of a 10 us ramp at tt, and the OTA1 output common mode at 0.552 V 15 us later, so the bias and the CMFB start without a PD edge. A power-on reset of the sequencer is not part of the macro.
+   With PD low from power-on the flip-flops are never reset, so the chain counts through the supply ramp and READY can rise before VDD has settled. The restart bench showed READY 7.8 us after the start of a 10 us ramp at tt, but only because the simulator's zero start cleared the chain, which nothing does on silicon. A power-on reset of the sequencer is not part of the macro, so PD must now be high while VDD ramps up, and the restart bench ramps VDD with PD following it and releases PD 0.78 us after the ramp, 10 ns after a CLK rising edge.
+
+   Two rows went with the old bench. ``power_on_ready`` timed the last READY rise from the start of the ramp with PD low, so it rested on that zero start. It is replaced by ``power_on_ready_held`` (READY under 0.1 V through the ramp and until the release), ``power_on_wake`` and ``power_on_sequence_skips``. ``power_on_cm`` read OTA1's output common mode after a power-on in which the bias and the CMFB started without a PD edge. It is replaced by ``power_on_cm_at_ready``, which holds the same 0.5 to 0.6 V at READY after the release. READY rises to about a fifth of VDD while VDD is under 0.33 V and then falls to 0, which gives the row's figure of 49 to 63 mV (restart bench, every corner, the largest at tt).
 
 OTA1 layout
 -----------
@@ -239,4 +247,4 @@ Stretch SNDR
    None meets 82 dB at ff_hot: the best misses by 0.02 dB, well inside the scatter between seeds, so none shows a margin, and each adds input capacitance, area and reference charge that the whole-circuit rows were not rerun for. With OTA1 flicker removed altogether the ff_hot figure is 83.85 dB, so the row needs OTA1 chopped, or a larger first stage and Cs1 together with more power, a change of the plan. It stays printed as unmet, at 81.06 dB for the present circuit (tt, with the symmetric OTA layout; best attempt 81.98 dB).
 
 Agreement bench read its table without its columns
-   The first agreement runs at tt finished their transistor run and then failed in the script, which still called the table reader without the column names it takes since the last change to ``scripts/waveforms.py``. The bench now passes the density bench's columns, and ``tests/test_agreement.py`` runs the script's steps on a synthetic finished run, on failed ones and on the ideal model at both inputs.
+   The first agreement runs at tt finished their transistor run and then failed in the script, which still called the table reader without the column names it takes since the last change to the waveform reader (now ``figures/waveforms.py``). The bench now passes the density bench's columns, and ``tests/test_density_bench.py`` (the agreement bench is now part of the density bench) runs the script's steps on a synthetic finished run, on failed ones and on the ideal model at both inputs.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and were given only the requirements and the plan. They worked concrete cases by hand and with difference-equation runs of the loop. A second reading of the plan and the specification added cases R2-1 to R2-4, which were then checked against the circuits. The first whole circuit was reviewed from its netlists, benches and waveforms, which gave RV-1 to RV-7. The table keeps the failing case, its severity, the fix and the run of this project that covers it.
+The plan was reviewed before design work by reviewers who had no part in it and were given only the requirements and the plan. They worked concrete cases by hand and with difference-equation runs of the loop. A second reading of the plan and the specification added cases R2-1 to R2-4, which were then checked against the circuits. The first whole circuit was reviewed from its netlists, benches and waveforms, which gave RV-1 to RV-7, and the signed-off circuit with the plan for a chopped OTA1 and drawn blocks gave RV-8 to RV-22. The table keeps the failing case, its severity, the fix and the run of this project that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -107,5 +107,80 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - serious
      - A latch that PD sets off and that releases only while CLK is low gates the sequencer clock, which is buffered into the flip-flops. The first edge after PD falls is the next CLK rising edge.
      - Own rows ``sequence_skips`` (density bench, PD released while CLK is high) and ``sequence_skips_edge`` (restart bench, PD released just before a CLK rising edge); ``clkgen`` bench
+   * - RV-8
+     - With PD low while VDD ramps, the sequencer's flip-flops start in whatever state the ramp leaves, since the kit cells have no power-on state. The restart bench showed READY 7.8 us after the start of a 10 us ramp only because the simulator's zero start cleared the chain.
+     - serious
+     - PD must be high while VDD ramps up, which the README and the datasheet say. The restart bench ramps VDD with PD following it, releases PD 0.78 us after the ramp, and then pulses PD for 1 us.
+     - Own rows ``power_on_ready_held`` (READY under 0.1 V through the ramp and until the release), ``power_on_wake``, ``power_on_sequence_skips`` and ``power_on_cm_at_ready`` (restart bench, every corner)
+   * - RV-9
+     - The power bench stopped 0.14 us into its supply ramp at ss_cold, where no row ran it, so active power was known at one corner only.
+     - minor
+     - The power bench runs at every corner. The stop did not come back in any run of the present circuit, at ss_cold with the drawn or the schematic OTAs, so nothing was changed for it, and a stop now voids the row below.
+     - Own row ``active_power_corners`` (at most 150 uW, every corner)
+   * - RV-10
+     - ``make datasheet`` failed on a new machine because nothing installed matplotlib.
+     - minor
+     - ``.ci/run`` installs matplotlib with the other Python packages.
+     - The install line in ``.ci/run``; ``make datasheet`` itself was not run on a clean clone, since it simulates thirteen whole-circuit cases
+   * - RV-11
+     - This table called the OTA2 virtual-ground row pending, named renamed rows and called the model and the sequencer bench pending.
+     - minor
+     - Every row was read against ``signoff/pending`` and the configurations and brought up to date.
+     - This table
+   * - RV-12
+     - CI took 90 to 115 minutes on eight cores, with 530 accepted and 21 % rejected points a cycle, 82 % of them just after the CLK edges, device evaluation at 85 % of the time, and six whole-circuit cases simulated twice.
+     - serious
+     - The density bench runs the model beside the transistors in its nominal runs, so each case is simulated once, and the short configurations run side by side before the whole circuit. KLU with reltol 1e-3 was tried and not adopted, because one run stopped.
+     - Clean-clone CI time in the README; attempts with their CPU time in the design notes; pending row ``density_cpu_budget`` while it misses
+   * - RV-13
+     - The circuit faults patch schematics, which a drawn int1 or clock generator would no longer simulate, so they would be reported as not caught.
+     - serious
+     - A fault on a drawn block patches its schematic and its layout script alike.
+     - Not built yet: int1 and the clock generator are not drawn, so the three circuit faults still patch schematics that the benches simulate
+   * - RV-14
+     - The choppers, their phases and the other drawn blocks would bring about 595 simulated MOS and 36 CPU-min a run.
+     - serious
+     - The simulated netlist is budgeted at 480 MOS and counted with each change; the density bench prints ``simulated_mos``.
+     - Not built yet for the chopper and the drawn blocks; today's count (485) is in the design notes
+   * - RV-15
+     - Switching nets on shared buses beside the virtual-ground pairs would couple unequally into the two halves.
+     - serious
+     - Each pair runs between VSS shields, mirrored, with no switching net in its channel; the macro's rows check it.
+     - Not built yet: the macro is not drawn
+   * - RV-16
+     - The output chopper sized by its pole alone would drop 0.4 V in a DAC step and push the first stage out of saturation.
+     - minor
+     - 3 uA times the switch resistance stays under 0.1 V.
+     - Not built yet: OTA1 is not chopped
+   * - RV-17
+     - The model would chop all of OTA1's flicker, though the second stage lies outside the choppers.
+     - minor
+     - The parameter bench splits the flicker into a chopped and an unchopped part.
+     - Not built yet: OTA1 is not chopped
+   * - RV-18
+     - With the agreement bench removed, no bench printed ``agreement.density_difference`` and the met agreement row would fail.
+     - serious
+     - The row reads ``density.density_difference``, which the density bench prints in its nominal runs.
+     - ``model_agreement`` row, and ``signoff lock`` in CI
+   * - RV-19
+     - In a mismatch-sample run the model's block benches would draw a mismatch of their own, and the model's comparator ramp of +/-2 mV finds no threshold for about 28 % of draws.
+     - serious
+     - The density bench runs the block benches and the model only in nominal runs (signoff sets ``SIGNOFF_SEED`` only in a sample run). The model's comparator ramp covers +/-8 mV.
+     - ``ones_error_mismatch`` runs of the density bench; ``tests/test_density_bench.py`` checks that a sample run skips the model
+   * - RV-20
+     - Co-simulated flip-flops in the corner runs would take the wake and sequence rows from RTL.
+     - serious
+     - No run co-simulates the flip-flops; every density run, power and restart keeps the transistor sequencer.
+     - ``wake_time`` and ``sequence_skips`` rows at every corner
+   * - RV-21
+     - A tolerance accepted on the nominal runs alone would also drive the sample runs unseen.
+     - serious
+     - A setting is adopted only when every run that uses it holds against the old settings: all 14 density runs, power, restart and clkgen at every corner.
+     - Attempt record in the design notes (Simulation budgets)
+   * - RV-22
+     - One PD waveform cannot serve the four decks that share the clock.
+     - minor
+     - ``benches/clock_pins.inc`` holds CLK and the PD pin network, ``benches/reslume_pins.inc`` the supplies, references, inputs and output loads; each deck keeps its own PD breakpoints.
+     - The density, power, restart and clkgen runs at every corner; the density deck's table is byte-identical before and after the change (a 20 us run at tt)
 
 Cases worked in the review that showed no fault: overload to 1.2 of full scale recovers within 64 cycles in a difference-equation run with clipped integrators, comparator metastability leaves e^-48 of the input after 225 ns, the reset residual costs at most 0.003 of density, and mid-rail transmission gates of L >= 0.3 um stay within 5 to 10 kohm at ss_cold.

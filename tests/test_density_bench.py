@@ -14,7 +14,8 @@ from density_bench import (DensityError, main, model_density, simulated_mos, sol
 from test_figures import READY_AT, VDD, density_table
 
 IDEAL = os.path.join(ROOT, "tests", "cases", "model_params_ideal.txt")
-STATISTICS = """Transient iterations = 46432
+STATISTICS = """Total iterations = 46432
+Transient iterations = 92864
 Transient timepoints = 20273
 Accepted timepoints = 15879
 Rejected timepoints = 4394
@@ -23,16 +24,18 @@ Total analysis time (seconds) = 133.5
 
 
 class Finished:
-    """A whole-circuit run that has already ended with this status."""
+    """A whole-circuit run that has already ended with this status after 1,234 CPU-s."""
 
     def __init__(self, status):
         self.status = status
 
-    def wait(self):
-        return self.status
-
     def kill(self):
         pass
+
+
+@pytest.fixture(autouse=True)
+def finished_processes(monkeypatch):
+    monkeypatch.setattr(density_bench, "wait_for", lambda process: (process.status, 1234.0))
 
 
 def finished_run(tmp_path, status, log_text, bits):
@@ -59,11 +62,15 @@ def test_transistor_density_of_a_finished_run(tmp_path):
     figures, statistics = transistor_density(process, log, str(tmp_path), VDD, 0.5)
     assert figures["ones_density"] == pytest.approx(0.75)
     assert statistics == {"iterations": 46432, "accepted_points": 15879, "rejected_points": 4394,
-                          "analysis_s": 133.5}
+                          "cpu_s": 1234.0}
 
 
-@pytest.mark.parametrize("status, log_text", [(1, STATISTICS + "ngspice-45 done\n"),
-                                              (0, "Error: timestep too small\n" + STATISTICS)])
+@pytest.mark.parametrize("status, log_text", [
+    (1, STATISTICS + "ngspice-45 done\n"),
+    (0, "Error: timestep too small\n" + STATISTICS),
+    # a stopped transient still ends with status 0, its table and its statistics
+    (0, 'doAnalyses: TRAN:  Timestep too small; time = 0.000122096, timestep = 3.125e-20: trouble with node "vrefn"\n'
+        "run simulation(s) aborted\n" + STATISTICS + "ngspice-45 done\n")])
 def test_failed_transistor_run_raises(tmp_path, status, log_text):
     process, log = finished_run(tmp_path, status, log_text, [1, 0] * 128)
     with pytest.raises(DensityError):
