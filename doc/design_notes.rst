@@ -32,7 +32,9 @@ The simulated netlist now holds 485 MOS, as the density bench counts it through 
 
 The agreement bench simulated six of the whole-circuit cases a second time. The density bench now runs the model's block benches and the model beside the transistors in its nominal runs and prints ``density_difference`` itself, so each case is simulated once, and it prints the transistor run's CPU time, Newton iterations and accepted and rejected points with its figures.
 
-A fourth attempt put KLU and reltol 1e-3 in the density deck. Since the density figures move in their last digits even with the order of the deck's elements, a setting is adopted only where every figure of every run that uses it holds: all 14 density runs, power, restart and clkgen at every corner, with ones counts exact, wake within 10 ns, common-mode figures within 2 mV and power within 1 %. The ff_hot run at +0.5 FS stopped at 122.1 us with timestep too small (node vrefn, 842 CPU-s up to the stop with its block benches), which the old settings never did, so the setting was not adopted and the other runs of the attempt were ended unfinished. The comparison runs with the old settings were ended too, because signoff's 40-minute limit stopped the first ones when 14 runs shared the eight cores with other work, at more than 2,100 CPU-s each. The density bench now allows 60 minutes. The per-run figures of the clean-clone sign-off run in the README are the reference for the next attempt. Co-simulating the sequencer's flip-flops in the mismatch-sample runs was not tried.
+A fourth attempt put KLU and reltol 1e-3 in the density deck. Since the density figures move in their last digits even with the order of the deck's elements, a setting is adopted only where every figure of every run that uses it holds: all 14 density runs, power, restart and clkgen at every corner, with ones counts exact, wake within 10 ns, common-mode figures within 2 mV and power within 1 %. The ff_hot run at +0.5 FS stopped at 122.1 us with timestep too small (node vrefn, 842 CPU-s up to the stop with its block benches), which the old settings never did, so the setting was not adopted and the other runs of the attempt were ended unfinished. The comparison runs with the old settings were ended too, because signoff's 40-minute limit stopped the first ones when 14 runs shared the eight cores with other work, at more than 2,100 CPU-s each. Co-simulating the sequencer's flip-flops in the mismatch-sample runs was not tried.
+
+The clean-clone ``.ci/run`` of commit a3d38e4 (empty HOME, eight cores) was stopped after 64 minutes, because its first eight density runs had reached the bench's 60-minute limit unfinished, at about 3,300 CPU-s each. The machine ran the density deck far slower than the one of the earlier measurements. A 20 us slice of the tt deck at +0.5 FS (22,247 iterations, 4,926 accepted points) took 117 and 142 CPU-s in two runs alone and 159 to 165 CPU-s each with eight side by side, so a whole run needs about 3,000 CPU-s alone and 4,000 with eight side by side, where six side by side had taken 1,800 before. The density bench now allows 90 minutes, power and the model 40. At this speed the 14 density runs alone need about 135 minutes of wall time on eight cores, over CI's 120 minutes, so a cheaper transient is no longer optional: the next attempt needs its reference runs at reltol 1e-4 for all 14 cases as well.
 
 The power-down current at ff_hot is 128.9 nA (power bench, both OTAs extracted), against 200 nA: 117.4 nA from VDD and 11.4 nA from the references. The first circuit drew 148.5 nA. The active power at tt is 48.3 uW, of which the preset replicas of the two OTAs take about 3.6 uW.
 
@@ -183,6 +185,40 @@ Five flip-flops for the count
 
 Power-on with PD low
    With PD low from power-on the flip-flops are never reset, so the chain counts through the supply ramp and READY can rise before VDD has settled. The restart bench showed READY 7.8 us after the start of a 10 us ramp at tt, but only because the simulator's zero start cleared the chain, which nothing does on silicon. A power-on reset of the sequencer is not part of the macro, so PD must now be high while VDD ramps up, and the restart bench ramps VDD with PD following it and releases PD 0.78 us after the ramp, 10 ns after a CLK rising edge.
+
+   With PD high through the ramp, ``signoff sim signoff/reslume.toml power restart clkgen --corner tt,ss_cold,ff_hot`` (both OTAs extracted, reltol 1e-4) gave these figures of the new and the power rows:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Row (limit)
+        - tt
+        - ss_cold
+        - ff_hot
+      * - ``power_on_ready_held`` (<= 0.1 V)
+        - 0.0634
+        - 0.0514
+        - 0.0490
+      * - ``power_on_wake`` (<= 15 us)
+        - 7.803
+        - 7.804
+        - 7.803
+      * - ``power_on_sequence_skips`` (<= 0)
+        - 0
+        - 0
+        - 0
+      * - ``power_on_cm_at_ready`` (0.5 to 0.6 V)
+        - 0.5515
+        - 0.5515
+        - 0.5537
+      * - ``active_power_corners`` (<= 150 uW)
+        - 48.32
+        - 33.90
+        - 69.88
+      * - ``pd_current`` (<= 200 nA, row at ff_hot)
+        - 20.85
+        - 15.75
+        - 128.75
 
    Two rows went with the old bench. ``power_on_ready`` timed the last READY rise from the start of the ramp with PD low, so it rested on that zero start. It is replaced by ``power_on_ready_held`` (READY under 0.1 V through the ramp and until the release), ``power_on_wake`` and ``power_on_sequence_skips``. ``power_on_cm`` read OTA1's output common mode after a power-on in which the bias and the CMFB started without a PD edge. It is replaced by ``power_on_cm_at_ready``, which holds the same 0.5 to 0.6 V at READY after the release. READY rises to about a fifth of VDD while VDD is under 0.33 V and then falls to 0, which gives the row's figure of 49 to 63 mV (restart bench, every corner, the largest at tt).
 

@@ -121,7 +121,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - ``make datasheet`` failed on a new machine because nothing installed matplotlib.
      - minor
      - ``.ci/run`` installs matplotlib with the other Python packages.
-     - The install line in ``.ci/run``; ``make datasheet`` itself was not run on a clean clone, since it simulates thirteen whole-circuit cases
+     - The install line in ``.ci/run``, and ``tests/test_datasheet_plots.py``, which draws the wake plot from a synthetic table in ``make test``; ``make datasheet`` itself was not run on a clean clone, since it simulates thirteen whole-circuit cases
    * - RV-11
      - This table called the OTA2 virtual-ground row pending, named renamed rows and called the model and the sequencer bench pending.
      - minor
