@@ -36,6 +36,8 @@ A fourth attempt put KLU and reltol 1e-3 in the density deck. Since the density 
 
 The clean-clone ``.ci/run`` of commit a3d38e4 (empty HOME, eight cores) was stopped after 64 minutes, because its first eight density runs had reached the bench's 60-minute limit unfinished, at about 3,300 CPU-s each. The machine ran the density deck far slower than the one of the earlier measurements. A 20 us slice of the tt deck at +0.5 FS (22,247 iterations, 4,926 accepted points) took 117 and 142 CPU-s in two runs alone and 159 to 165 CPU-s each with eight side by side, so a whole run needs about 3,000 CPU-s alone and 4,000 with eight side by side, where six side by side had taken 1,800 before. The density bench now allows 90 minutes, power and the model 40. At this speed the 14 density runs alone need about 135 minutes of wall time on eight cores, over CI's 120 minutes, so a cheaper transient is no longer optional: the next attempt needs its reference runs at reltol 1e-4 for all 14 cases as well.
 
+To see whether the stop of the KLU attempt came from KLU or from the tolerance, the ff_hot +0.5 FS case was run again by hand from the clean-clone run's deck, Sparse in both, with eight runs side by side. With reltol 1e-3 it reached its end in 2,966 CPU-s (412,843 iterations, 78,175 accepted and 12,777 rejected points), and with reltol 3e-4 in 3,684 CPU-s (519,611 iterations, 106,122 accepted and 23,699 rejected). Both gave a ones density of 0.75, wake 7.803 us, no sequence skip, OTA1 and OTA2 reset errors of 4.2 and 5.4 mV and an OTA2 virtual-ground common mode between 0.296 and 0.337 V. The six nominal reference runs at reltol 1e-4 ran beside them and had passed 4,200 CPU-s unfinished when this was written, so the two settings are not yet compared with them, and neither is adopted.
+
 The power-down current at ff_hot is 128.9 nA (power bench, both OTAs extracted), against 200 nA: 117.4 nA from VDD and 11.4 nA from the references. The first circuit drew 148.5 nA. The active power at tt is 48.3 uW, of which the preset replicas of the two OTAs take about 3.6 uW.
 
 Whole circuit
