@@ -36,7 +36,46 @@ A fourth attempt put KLU and reltol 1e-3 in the density deck. Since the density 
 
 The clean-clone ``.ci/run`` of commit a3d38e4 (empty HOME, eight cores) was stopped after 64 minutes, because its first eight density runs had reached the bench's 60-minute limit unfinished, at about 3,300 CPU-s each. The machine ran the density deck far slower than the one of the earlier measurements. A 20 us slice of the tt deck at +0.5 FS (22,247 iterations, 4,926 accepted points) took 117 and 142 CPU-s in two runs alone and 159 to 165 CPU-s each with eight side by side, so a whole run needs about 3,000 CPU-s alone and 4,000 with eight side by side, where six side by side had taken 1,800 before. The density bench now allows 90 minutes, power and the model 40. At this speed the 14 density runs alone need about 135 minutes of wall time on eight cores, over CI's 120 minutes, so a cheaper transient is no longer optional: the next attempt needs its reference runs at reltol 1e-4 for all 14 cases as well.
 
-To see whether the stop of the KLU attempt came from KLU or from the tolerance, the ff_hot +0.5 FS case was run again by hand from the clean-clone run's deck, Sparse in both, with eight runs side by side. With reltol 1e-3 it reached its end in 2,966 CPU-s (412,843 iterations, 78,175 accepted and 12,777 rejected points), and with reltol 3e-4 in 3,684 CPU-s (519,611 iterations, 106,122 accepted and 23,699 rejected). Both gave a ones density of 0.75, wake 7.803 us, no sequence skip, OTA1 and OTA2 reset errors of 4.2 and 5.4 mV and an OTA2 virtual-ground common mode between 0.296 and 0.337 V. The six nominal reference runs at reltol 1e-4 ran beside them and had passed 4,200 CPU-s unfinished when this was written, so the two settings are not yet compared with them, and neither is adopted.
+To see whether the stop of the KLU attempt came from KLU or from the tolerance, the ff_hot +0.5 FS case was run again by hand from the clean-clone run's deck, Sparse in both, with eight runs side by side. With reltol 1e-3 it reached its end in 2,966 CPU-s (412,843 iterations, 78,175 accepted and 12,777 rejected points), and with reltol 3e-4 in 3,684 CPU-s (519,611 iterations, 106,122 accepted and 23,699 rejected). Both gave a ones density of 0.75, wake 7.803 us, no sequence skip, OTA1 and OTA2 reset errors of 4.2 and 5.4 mV and an OTA2 virtual-ground common mode between 0.296 and 0.337 V. The six nominal reference runs at reltol 1e-4 (Sparse, the deck of the clean-clone run, run by hand beside them) took 4,360 to 4,430 CPU-s each and 643,000 to 648,000 iterations. Against its ff_hot +0.5 FS reference, reltol 1e-3 moved the wake by 0.01 ns, the reset errors by at most 0.03 mV and the virtual-ground common mode by at most 0.35 mV, and reltol 3e-4 by less, with the ones count exact in both. The other 13 cases are not yet run at either setting, so neither is adopted. The reference figures of the nominal runs, for the next attempt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Ones density
+     - Wake (us)
+     - OTA1, OTA2 reset error (mV)
+     - VG2 common mode, lowest and highest (V)
+   * - tt +0.5 FS
+     - 0.75
+     - 7.80333
+     - 2.735, 3.221
+     - 0.298766, 0.326805
+   * - tt -0.5 FS
+     - 0.246094
+     - 7.80334
+     - 2.743, 3.218
+     - 0.298646, 0.327145
+   * - ss_cold +0.5 FS
+     - 0.746094
+     - 7.80403
+     - 3.098, 2.218
+     - 0.300597, 0.316336
+   * - ss_cold -0.5 FS
+     - 0.25
+     - 7.80403
+     - 2.822, 2.218
+     - 0.300451, 0.316702
+   * - ff_hot +0.5 FS
+     - 0.75
+     - 7.80299
+     - 4.281, 5.414
+     - 0.296283, 0.336763
+   * - ff_hot -0.5 FS
+     - 0.246094
+     - 7.80298
+     - 4.301, 5.413
+     - 0.296129, 0.337849
 
 The power-down current at ff_hot is 128.9 nA (power bench, both OTAs extracted), against 200 nA: 117.4 nA from VDD and 11.4 nA from the references. The first circuit drew 148.5 nA. The active power at tt is 48.3 uW, of which the preset replicas of the two OTAs take about 3.6 uW.
 
