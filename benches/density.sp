@@ -21,17 +21,7 @@ vpd pd_source 0 pwl(0 0 0.5u {vdd} 1.01u {vdd} 1.0105u {0.9*vdd} 1.011u {0.8*vdd
 .control
 set num_threads=1
 save v(clk) v(pd) v(ready) v(dout) v(xdut.run) v(xdut.int_rst) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.vg2p) v(xdut.vg2n)
-* Power-up, reset release and READY (at 8.8 us) run at the header's settings,
-* where the sequencer's flip-flops and the PD release need them. The 256
-* counted cycles then run with a truncation-error ratio of 50 (default 7) at
-* the same reltol 1e-4: about a quarter fewer iterations. Looser reltol stopped
-* runs (timestep too small); doc/design_notes.rst, Simulation budgets, has the
-* attempts and the comparison with the old setting.
-stop when time > 10u
 run
-delete all
-option trtol=50
-resume
 set wr_singlescale
 set wr_vecnames
 wrdata density.txt v(clk) v(pd) v(ready) v(dout) v(xdut.run) v(xdut.int_rst) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.vg2p) v(xdut.vg2n)

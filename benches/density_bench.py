@@ -14,7 +14,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from figures.density_figures import COLUMNS, CYCLES, density_figures
-from figures.waveforms import WaveformError, first_crossing, read_table
+from figures.waveforms import WaveformError, read_table
 from model import model_parameters, model_run
 from model.icarus import CHIP_SOURCES, ROOT, IcarusError, compile_bench, figure, run_bench
 
@@ -25,8 +25,6 @@ STATISTICS = {"iterations": "Total iterations", "accepted_points": "Accepted tim
               "rejected_points": "Rejected timepoints"}
 # ngspice ends a stopped transient with exit status 0
 STOPS = ("error", "timestep too small", "aborted")
-# the deck pauses here and resumes at its looser tolerance
-TOLERANCE_CHANGE = re.compile(r"^stop\s+when\s+time\s*>\s*(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
 
 
 class DensityError(Exception):
@@ -132,25 +130,6 @@ def ngspice_errors(log):
     return [line.strip() for line in log.splitlines() if any(stop in line.lower() for stop in STOPS)]
 
 
-def tolerance_change(deck_text):
-    """Time in s at which the deck leaves the header's tolerance: its one 'stop when time >' line."""
-    found = TOLERANCE_CHANGE.findall(deck_text)
-    if len(found) != 1:
-        raise DensityError(f"the deck has {len(found)} 'stop when time >' lines, expected one")
-    try:
-        return model_parameters.spice_number(found[0])
-    except model_parameters.MeasurementError as error:
-        raise DensityError(f"the tolerance change: {error}") from None
-
-
-def ready_before_change(table, vdd, change):
-    """READY must rise while the power-up still runs at the header's tolerance."""
-    ready = first_crossing(table["time"], table["v(ready)"], vdd / 2, rising=True, what="READY")
-    if ready >= change:
-        raise DensityError(f"READY rises at {ready * 1e6:.3f} us, after the tolerance change at {change * 1e6:g} us")
-    return ready
-
-
 def wait_for(process):
     """Exit status and CPU seconds of a finished child."""
     _, status, usage = os.wait4(process.pid, 0)
@@ -175,10 +154,7 @@ def transistor_density(process, log, workdir, vdd, input_fs):
     errors = ngspice_errors(text)
     if status != 0 or errors:
         raise DensityError(f"ngspice failed ({status}): {'; '.join(errors[:3])}")
-    table = read_table(os.path.join(workdir, "density.txt"), COLUMNS)
-    with open(os.path.join(workdir, "density.sp")) as handle:
-        ready_before_change(table, vdd, tolerance_change(handle.read()))
-    figures = density_figures(table, vdd, input_fs)
+    figures = density_figures(read_table(os.path.join(workdir, "density.txt"), COLUMNS), vdd, input_fs)
     return figures, {**solver_statistics(text), "cpu_s": cpu}
 
 

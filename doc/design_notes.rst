@@ -77,6 +77,165 @@ To see whether the stop of the KLU attempt came from KLU or from the tolerance, 
      - 4.301, 5.413
      - 0.296129, 0.337849
 
+A fifth attempt compared solver settings on 30 us slices of the tt +0.5 FS deck from the clean-clone run (power-up, READY at 8.8 us and about ten counted cycles), eight side by side, with an ``.option`` line after the header's. The figures over the slice (``figures/density_figures.py`` with 10 cycles) were read against the slice at the sign-off settings:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - CPU-s
+     - Iterations
+     - Accepted, rejected points
+     - What moved
+   * - gear, reltol 1e-4 (sign-off)
+     - 164
+     - 34,586
+     - 7,600, 2,068
+     - reference
+   * - reltol 1e-3
+     - 110
+     - 22,088
+     - 4,300, 635
+     - nothing beyond 0.3 mV
+   * - reltol 3e-4
+     - 130
+     - 26,974
+     - 5,688, 1,215
+     - nothing beyond 0.1 mV
+   * - trtol 20
+     - 142
+     - 27,803
+     - 5,734, 1,243
+     - nothing beyond 0.1 mV
+   * - trtol 50
+     - 135
+     - 25,147
+     - 4,673, 757
+     - nothing beyond 0.2 mV
+   * - vntol 1e-5, abstol 1e-10
+     - 160
+     - 32,567
+     - 7,567, 2,037
+     - nothing
+   * - reltol 1e-3, maxord 1
+     - 217
+     - 47,445
+     - 9,311, 4,911
+     - not read, since it was slower
+   * - reltol 1e-3, trap
+     - 89
+     - 16,964
+     - 3,588, 273
+     - one DOUT bit in ten cycles, VG2 high 3.5 mV lower
+   * - reltol 1e-3, trtol 20
+     - 87
+     - 17,003
+     - 3,542, 299
+     - the tt +0.5 FS sample 1 slice stopped at 0.169 us (timestep too small)
+   * - reltol 1e-3, trtol 50
+     - 84
+     - 12,495
+     - 3,100, 88
+     - at ff_hot +0.5 FS READY rose on the first sequencer edge, 1.94 us after PD
+   * - reltol 1e-3, trtol 20, 50 ns maximum step
+     - 81
+     - 16,538
+     - 3,060, 347
+     - READY one period early (wake 5.85 us)
+   * - reltol 1e-3, trtol 20, chgtol 1e-13
+     - 59
+     - 11,531
+     - 2,946, 107
+     - one DOUT bit in ten cycles
+   * - reltol 2e-3, trtol 20
+     - 62
+     - 11,438
+     - 3,162, 119
+     - wake 2.8 ns early at ff_hot
+
+The looser settings act mostly on the power-up: the sequencer's flip-flops and the PD release are where a large step turns into a wrong state. The next attempts therefore ran the power-up at the header's settings up to 10 us, 1.2 us after READY, and only the counted cycles at the new setting: ``stop when time > 10u``, ``delete all``, ``option ...``, ``resume`` in the deck's control block, which continues the same transient (a resume at the unchanged reltol gave 14,741 iterations to 14 us against 14,734 in one run). The density bench of commit 9e0f68c read the change time from the deck and failed a run whose READY rose after it. 40 us slices with the change at 10 us, against the same slice at the old settings, DOUT bits and the phase-end values of the 14 cycles after 10.2 us compared cycle by cycle (the base took about 37,000 iterations for the 30 us after the change):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting after 10 us
+     - Iterations after 10 us, tt +0.5 FS
+     - DOUT bits changed (tt +0.5, ff_hot +0.5, ss_cold -0.5, tt -0.5 sample 2)
+     - Largest change of the VG2 common mode, of the OTA2 output difference (mV)
+   * - reltol 1e-3
+     - 23,873
+     - 0, 0, 0, 6 (count kept)
+     - 0.90, 250 (the shifted bits)
+   * - reltol 1e-3, trtol 20
+     - 17,907
+     - 0, 0, 0, 0
+     - 0.39, 1.34
+   * - reltol 2e-3, trtol 20
+     - 12,455
+     - 0, 0, 0, 0
+     - 1.63, 1.74
+   * - reltol 1e-3, trtol 50
+     - 13,191
+     - 0, 0, 0, 0
+     - 1.37, 1.83
+   * - trtol 20
+     - 29,725
+     - 0, 0, 0, 0
+     - 0.18, 0.17
+   * - trtol 50
+     - 27,803
+     - 0, 0, 0, 0
+     - 0.22, 0.54
+
+reltol 1e-3 with trtol 20 after 10 us was put to all 14 cases, beside the eight sample references at the old settings. Two of them stopped with timestep too small: ff_hot +0.5 FS at 403.4 us and the tt -0.5 FS sample 1 at 235.4 us, each 8 to 16 ns after a CLK rising edge (the ff_hot run had used 1,252 CPU-s up to its stop), so it was not adopted and the other twelve were ended at about 80 % of their run. With the earlier stops of reltol 1e-3 (KLU, and the first circuit) this places the stops with the Newton tolerance rather than the truncation-error ratio, so the next setting kept reltol 1e-4 and raised only trtol, to 50, after 10 us.
+
+That setting ran in the clean-clone ``.ci/run`` of commit 9e0f68c, which ended in SIGNOFF PASS for both configurations after 129 minutes (``signoff/reslume.toml`` 126 minutes: its rows 116, its four faults 10). The eight sample references below ran beside it at the lowest priority throughout, and one more run at normal priority in its last hour, so the time is somewhat high. Its nominal density runs took 468,000 to 488,000 iterations and 2,837 to 2,994 CPU-s, against 643,000 to 648,000 and 4,360 to 4,430 CPU-s at the sign-off settings, and its sample runs 2,947 to 3,353 CPU-s. Against the nominal references (the table above, read again with ``figures/density_figures.py``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Ones (of 256), reference and trtol 50
+     - Wake (us)
+     - VG2 common mode, lowest and highest (V), trtol 50
+     - Largest change of a common-mode figure (mV)
+   * - tt +0.5 FS
+     - 192, 192
+     - 7.80333, 7.80333
+     - 0.29877, 0.32689
+     - 0.087
+   * - tt -0.5 FS
+     - 63, 63
+     - 7.80334, 7.80334
+     - 0.29865, 0.32699
+     - 0.155
+   * - ss_cold +0.5 FS
+     - 191, 192
+     - 7.80403, 7.80403
+     - 0.30060, 0.31670
+     - 0.359
+   * - ss_cold -0.5 FS
+     - 64, 64
+     - 7.80403, 7.80403
+     - 0.30045, 0.31674
+     - 0.036
+   * - ff_hot +0.5 FS
+     - 192, 192
+     - 7.80299, 7.80299
+     - 0.29628, 0.33682
+     - 0.059
+   * - ff_hot -0.5 FS
+     - 63, 63
+     - 7.80298, 7.80298
+     - 0.29613, 0.33757
+     - 0.275
+
+The ss_cold +0.5 FS count moved by one, from 191 to 192 (ones error 0.0039 to 0), so the setting is not adopted: the density deck keeps the sign-off settings, and the deck's pause and the bench's check of READY against it went with the setting. Every other figure held, the wake to 0.01 ns and the common-mode figures to 0.36 mV. As a control, the ss_cold +0.5 FS case ran once more at the sign-off settings with the same pause and resume at 10 us and no option changed (4,207 CPU-s, 641,742 iterations against 642,825): it gave 191 ones again and every figure equal to the reference to the ninth digit, so the pause alone does not move the count; the looser truncation-error ratio does.
+
+The eight sample runs were compared with references at the sign-off settings, run by hand from the same decks (3,799 to 3,872 CPU-s and 634,732 to 643,689 iterations each, with eight to nine runs side by side). All eight held: the same ones counts (192, 191, 193 and 192 at +0.5 FS, 63, 63, 65 and 64 at -0.5 FS for samples 1 to 4), the wake to 0.01 ns and every common-mode figure within 0.57 mV. So trtol 50 after READY moved one count in 14 runs, at ss_cold +0.5 FS, and stays not adopted.
+
+Co-simulating the sequencer's flip-flops in the sample runs was tried on a small deck first and not adopted: ngspice sets trtol to 1 in any deck that holds an XSPICE device, as its manual says, and an ``option trtol`` in the control block does not change that. An RC deck gave 51 accepted points at trtol 20, 164 at trtol 7 and 351 at trtol 20 with one ``adc_bridge`` added, so the bridges to the RTL would cost more steps than the 104 flip-flop transistors.
+
 The power-down current at ff_hot is 128.9 nA (power bench, both OTAs extracted), against 200 nA: 117.4 nA from VDD and 11.4 nA from the references. The first circuit drew 148.5 nA. The active power at tt is 48.3 uW, of which the preset replicas of the two OTAs take about 3.6 uW.
 
 Whole circuit

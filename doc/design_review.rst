@@ -130,7 +130,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - RV-12
      - CI took 90 to 115 minutes on eight cores, with 530 accepted and 21 % rejected points a cycle, 82 % of them just after the CLK edges, device evaluation at 85 % of the time, and six whole-circuit cases simulated twice.
      - serious
-     - The density bench runs the model beside the transistors in its nominal runs, so each case is simulated once, and the short configurations run side by side before the whole circuit. KLU with reltol 1e-3 was tried and not adopted, because one run stopped.
+     - The density bench runs the model beside the transistors in its nominal runs, so each case is simulated once, and the short configurations run side by side before the whole circuit. No cheaper transient is adopted yet: KLU with reltol 1e-3, and reltol 1e-3 with trtol 20 after READY, stopped runs; trtol 50 after READY (a quarter fewer iterations) moved the ss_cold +0.5 FS ones count by one.
      - Clean-clone CI time in the README; attempts with their CPU time in the design notes; pending row ``density_cpu_budget`` while it misses
    * - RV-13
      - The circuit faults patch schematics, which a drawn int1 or clock generator would no longer simulate, so they would be reported as not caught.
@@ -170,13 +170,13 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - RV-20
      - Co-simulated flip-flops in the corner runs would take the wake and sequence rows from RTL.
      - serious
-     - No run co-simulates the flip-flops; every density run, power and restart keeps the transistor sequencer.
+     - No run co-simulates the flip-flops; every density run, power and restart keeps the transistor sequencer. Co-simulation was not adopted for the sample runs either: ngspice sets trtol to 1 in any deck with an XSPICE device, which costs more steps than the flip-flops' 104 transistors.
      - ``wake_time`` and ``sequence_skips`` rows at every corner
    * - RV-21
      - A tolerance accepted on the nominal runs alone would also drive the sample runs unseen.
      - serious
-     - A setting is adopted only when every run that uses it holds against the old settings: all 14 density runs, power, restart and clkgen at every corner.
-     - Attempt record in the design notes (Simulation budgets)
+     - A setting is adopted only when every run that uses it holds against the old settings: all 14 density runs, and power, restart and clkgen where the setting reaches them. None has held yet, so every deck keeps the sign-off settings.
+     - Attempt record and the comparison of the density runs in the design notes (Simulation budgets)
    * - RV-22
      - One PD waveform cannot serve the four decks that share the clock.
      - minor

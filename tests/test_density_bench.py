@@ -9,8 +9,8 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import density_bench
-from density_bench import (DensityError, main, model_density, simulated_mos, solver_statistics, tolerance_change,
-                           transistor_deck, transistor_density)
+from density_bench import (DensityError, main, model_density, simulated_mos, solver_statistics, transistor_deck,
+                           transistor_density)
 from test_figures import READY_AT, VDD, density_table
 
 IDEAL = os.path.join(ROOT, "tests", "cases", "model_params_ideal.txt")
@@ -38,12 +38,9 @@ def finished_processes(monkeypatch):
     monkeypatch.setattr(density_bench, "wait_for", lambda process: (process.status, 1234.0))
 
 
-def finished_run(tmp_path, status, log_text, bits, change_s=READY_AT + 0.1e-6):
-    """The table of a finished run, its log, and its deck with the tolerance change at change_s."""
+def finished_run(tmp_path, status, log_text, bits):
     density_table(tmp_path, bits, ready_at=READY_AT)
     (tmp_path / "run.log").write_text(log_text)
-    (tmp_path / "density.sp").write_text(f"Title\n.tran 5n 517u 0 25n uic\n.control\nstop when time > {change_s!r}\n"
-                                         "run\ndelete all\noption reltol=1e-3\nresume\n.endc\n.end\n")
     return Finished(status), open(tmp_path / "run.log")
 
 
@@ -78,38 +75,6 @@ def test_failed_transistor_run_raises(tmp_path, status, log_text):
     process, log = finished_run(tmp_path, status, log_text, [1, 0] * 128)
     with pytest.raises(DensityError):
         transistor_density(process, log, str(tmp_path), VDD, 0.0)
-
-
-@pytest.mark.parametrize("text, expected", [
-    ("run\nstop when time > 10u\nrun\n", 10e-6),
-    ("STOP  WHEN TIME>2.5e-6\n", 2.5e-6),
-])
-def test_tolerance_change_is_read_from_the_deck(text, expected):
-    assert tolerance_change(text) == pytest.approx(expected)
-
-
-@pytest.mark.parametrize("text", ["run\nresume\n",
-                                  "stop when time > 10u\nstop when time > 20u\n",
-                                  "stop when time > soon\n",
-                                  "* stop when time > 10u\n"])
-def test_missing_or_garbled_tolerance_change_fails(text):
-    with pytest.raises(DensityError):
-        tolerance_change(text)
-
-
-def test_ready_after_the_tolerance_change_fails(tmp_path):
-    # READY rises at READY_AT; a change 0.1 us before it leaves the power-up at the looser tolerance
-    process, log = finished_run(tmp_path, 0, STATISTICS + "ngspice-45 done\n", [1, 1, 1, 0] * 64,
-                                change_s=READY_AT - 0.1e-6)
-    with pytest.raises(DensityError, match="after the tolerance change"):
-        transistor_density(process, log, str(tmp_path), VDD, 0.5)
-
-
-def test_missing_deck_raises(tmp_path):
-    process, log = finished_run(tmp_path, 0, STATISTICS + "ngspice-45 done\n", [1, 1, 1, 0] * 64)
-    (tmp_path / "density.sp").unlink()
-    with pytest.raises(OSError):
-        transistor_density(process, log, str(tmp_path), VDD, 0.5)
 
 
 def test_missing_transistor_table_raises(tmp_path):

@@ -140,4 +140,4 @@ make layout layout-plot
 
 `.ci/run` builds everything, runs the tests, then runs `signoff run` on the short configurations side by side and on `signoff/reslume.toml` with every core, and prints the wall time of each configuration and of the whole run.
 
-The clean-clone run of commit a3d38e4 (empty HOME, eight cores) did not finish: `signoff/ota1.toml` ended in SIGNOFF PASS after 20 s, and the whole-circuit run was stopped after 64 minutes, when its first eight density runs had reached the bench's time limit. On that machine one density run takes about 4,000 CPU-s with eight side by side, so the 14 density runs alone need about 135 minutes against CI's 120 (`doc/design_notes.rst`, Simulation budgets). The sign-off time is therefore still open, and `density_cpu_budget` stays in `signoff/pending`.
+The last clean-clone run, of commit 9e0f68c (empty HOME, eight cores), ended in SIGNOFF PASS for both configurations after 129 minutes: `signoff/ota1.toml` in 42 s and `signoff/reslume.toml` in 126 minutes, with reference runs of the design notes beside it. Its density deck ran the 256 counted cycles with a looser truncation-error ratio, which moved one ones count, so that setting is not adopted and the committed deck runs at the sign-off settings, with about a third more iterations a run. On this machine one such run took 4,360 to 4,430 CPU-s with eight side by side, so the whole CI needs more than its 120 minutes; no clean-clone run of the committed deck was made. The sign-off time is therefore still open, and `density_cpu_budget` stays in `signoff/pending` (`doc/design_notes.rst`, Simulation budgets).
