@@ -234,6 +234,8 @@ The ss_cold +0.5 FS count moved by one, from 191 to 192 (ones error 0.0039 to 0)
 
 The eight sample runs were compared with references at the sign-off settings, run by hand from the same decks (3,799 to 3,872 CPU-s and 634,732 to 643,689 iterations each, with eight to nine runs side by side). All eight held: the same ones counts (192, 191, 193 and 192 at +0.5 FS, 63, 63, 65 and 64 at -0.5 FS for samples 1 to 4), the wake to 0.01 ns and every common-mode figure within 0.57 mV. So trtol 50 after READY moved one count in 14 runs, at ss_cold +0.5 FS, and stays not adopted.
 
+The bench clock's breakpoints were measured as the next lever, on 40 us slices and not as an attempt: with the CLK ramps broken every 1 ns instead of every 0.5 ns (the same 5 ns linear edges), the tt +0.5 FS slice took 45,190 iterations against 46,896 at the sign-off settings (9,594 accepted points against 10,278), and 36,970 against 37,529 with trtol 50 after 10 us, with no DOUT bit changed in the 14 cycles at tt and ss_cold +0.5 FS. So the edges' breakpoints cost only about 4 % of the iterations, although about a third of the accepted points of a cycle lie in the two 5 ns ramps.
+
 Co-simulating the sequencer's flip-flops in the sample runs was tried on a small deck first and not adopted: ngspice sets trtol to 1 in any deck that holds an XSPICE device, as its manual says, and an ``option trtol`` in the control block does not change that. An RC deck gave 51 accepted points at trtol 20, 164 at trtol 7 and 351 at trtol 20 with one ``adc_bridge`` added, so the bridges to the RTL would cost more steps than the 104 flip-flop transistors.
 
 The power-down current at ff_hot is 128.9 nA (power bench, both OTAs extracted), against 200 nA: 117.4 nA from VDD and 11.4 nA from the references. The first circuit drew 148.5 nA. The active power at tt is 48.3 uW, of which the preset replicas of the two OTAs take about 3.6 uW.
