@@ -77,7 +77,7 @@ To see whether the stop of the KLU attempt came from KLU or from the tolerance, 
      - 4.301, 5.413
      - 0.296129, 0.337849
 
-A fifth attempt compared solver settings on 30 us slices of the tt +0.5 FS deck from the clean-clone run (power-up, READY at 8.8 us and about ten counted cycles), eight side by side, with an ``.option`` line after the header's. The figures over the slice (``figures/density_figures.py`` with 10 cycles) were read against the slice at the sign-off settings:
+Every run in this and the following paragraphs is the whole-circuit density deck with both OTAs as their extracted layout and every other block as its schematic. A fifth attempt compared solver settings on 30 us slices of the tt +0.5 FS deck, rendered by the density bench from the header and cells of a ``signoff sim signoff/reslume.toml density --corner tt`` run of 92aec89 (power-up, READY at 8.8 us and about ten counted cycles), eight side by side, with an ``.option`` line after the header's. The figures over the slice (``figures/density_figures.py`` with 10 cycles) were read against the slice at the sign-off settings:
 
 .. list-table::
    :header-rows: 1
@@ -153,7 +153,7 @@ A fifth attempt compared solver settings on 30 us slices of the tt +0.5 FS deck 
      - 3,162, 119
      - wake 2.8 ns early at ff_hot
 
-The looser settings act mostly on the power-up: the sequencer's flip-flops and the PD release are where a large step turns into a wrong state. The next attempts therefore ran the power-up at the header's settings up to 10 us, 1.2 us after READY, and only the counted cycles at the new setting: ``stop when time > 10u``, ``delete all``, ``option ...``, ``resume`` in the deck's control block, which continues the same transient (a resume at the unchanged reltol gave 14,741 iterations to 14 us against 14,734 in one run). The density bench of commit 9e0f68c read the change time from the deck and failed a run whose READY rose after it. 40 us slices with the change at 10 us, against the same slice at the old settings, DOUT bits and the phase-end values of the 14 cycles after 10.2 us compared cycle by cycle (the base took about 37,000 iterations for the 30 us after the change):
+The looser settings act mostly on the power-up: the sequencer's flip-flops and the PD release are where a large step turns into a wrong state. The next attempts therefore ran the power-up at the header's settings up to 10 us, 1.2 us after READY, and only the counted cycles at the new setting: ``stop when time > 10u``, ``delete all``, ``option ...``, ``resume`` in the deck's control block, which continues the same transient (a resume at the unchanged reltol gave 14,741 iterations to 14 us against 14,734 in one run). The density bench of commit 9e0f68c read the change time from the deck and failed a run whose READY rose after it. 40 us slices with the change at 10 us, cut from the decks of the clean-clone run of a3d38e4 (the same deck and cells), against the same slice at the old settings, DOUT bits and the phase-end values of the 14 cycles after 10.2 us compared cycle by cycle (the base took about 37,000 iterations for the 30 us after the change):
 
 .. list-table::
    :header-rows: 1
@@ -232,7 +232,7 @@ That setting ran in the clean-clone ``.ci/run`` of commit 9e0f68c, which ended i
 
 The ss_cold +0.5 FS count moved by one, from 191 to 192 (ones error 0.0039 to 0), so the setting is not adopted: the density deck keeps the sign-off settings, and the deck's pause and the bench's check of READY against it went with the setting. Every other figure held, the wake to 0.01 ns and the common-mode figures to 0.36 mV. As a control, the ss_cold +0.5 FS case ran once more at the sign-off settings with the same pause and resume at 10 us and no option changed (4,207 CPU-s, 641,742 iterations against 642,825): it gave 191 ones again and every figure equal to the reference to the ninth digit, so the pause alone does not move the count; the looser truncation-error ratio does.
 
-The eight sample runs were compared with references at the sign-off settings, run by hand from the same decks (3,799 to 3,872 CPU-s and 634,732 to 643,689 iterations each, with eight to nine runs side by side). All eight held: the same ones counts (192, 191, 193 and 192 at +0.5 FS, 63, 63, 65 and 64 at -0.5 FS for samples 1 to 4), the wake to 0.01 ns and every common-mode figure within 0.57 mV. So trtol 50 after READY moved one count in 14 runs, at ss_cold +0.5 FS, and stays not adopted.
+The eight sample runs were compared with references at the sign-off settings, run by hand from the decks of the clean-clone run of a3d38e4 (3,799 to 3,872 CPU-s and 634,732 to 643,689 iterations each, beside other runs at changing load). All eight held: the same ones counts (192, 191, 193 and 192 at +0.5 FS, 63, 63, 65 and 64 at -0.5 FS for samples 1 to 4), the wake to 0.01 ns and every common-mode figure within 0.57 mV. So trtol 50 after READY moved one count in 14 runs, at ss_cold +0.5 FS, and stays not adopted.
 
 The bench clock's breakpoints were measured as the next lever, on 40 us slices and not as an attempt: with the CLK ramps broken every 1 ns instead of every 0.5 ns (the same 5 ns linear edges), the tt +0.5 FS slice took 45,190 iterations against 46,896 at the sign-off settings (9,594 accepted points against 10,278), and 36,970 against 37,529 with trtol 50 after 10 us, with no DOUT bit changed in the 14 cycles at tt and ss_cold +0.5 FS. So the edges' breakpoints cost only about 4 % of the iterations, although about a third of the accepted points of a cycle lie in the two 5 ns ramps.
 
