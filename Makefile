@@ -1,9 +1,9 @@
 KIT = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 SEQUENCER = build/sequencer
 
-.PHONY: all sequencer sequencer-flow layout layout-plot test model datasheet datasheet-tables density mismatch crossings clean
+.PHONY: all sequencer sequencer-flow layout pex layout-plot test model datasheet datasheet-tables density mismatch crossings clean
 
-all: sequencer layout
+all: sequencer layout pex
 
 sequencer: $(SEQUENCER)/reslume_sequencer.spice $(SEQUENCER)/reslume_sequencer.v
 
@@ -31,6 +31,15 @@ $(LAYOUT)/reslume_ota.gds: layout/reslume_ota.py
 $(LAYOUT)/reslume_ota.spice: circuits/reslume_ota.spice
 	mkdir -p $(LAYOUT)
 	grep -vi '^cw' $< > $@
+
+# the whole-circuit configuration's netlist of OTA1: Magic's extraction, as
+# signoff writes it from the OTA's own configuration, with its parallel fingers
+# merged into one device each; signoff/ota1.toml keeps Magic's netlist itself
+pex: $(LAYOUT)/reslume_ota.pex.spice
+
+$(LAYOUT)/reslume_ota.pex.spice: $(LAYOUT)/reslume_ota.gds $(LAYOUT)/reslume_ota.spice layout/merge_parallel.py
+	signoff extract signoff/ota1.toml reslume_ota
+	python3 layout/merge_parallel.py build/extracted/reslume_ota.spice $@
 
 layout-plot: doc/reslume_ota_layout.png
 
@@ -67,7 +76,7 @@ crossings: sequencer
 		-j 2 --out build/crossings > build/crossings.log 2>&1; status=$$?; cat build/crossings.log; exit $$status
 
 clean:
-	rm -rf $(SEQUENCER) $(LAYOUT)
+	rm -rf $(SEQUENCER) $(LAYOUT) build/extracted
 
 # datasheet curves from the model at each corner and density runs at tt: the
 # nominal +/-0.5 FS runs with their mismatch samples, and 0 and +/-0.25 FS
