@@ -17,7 +17,9 @@ vpd pd_source 0 pwl(0 0 0.5u {vdd} 1.01u {vdd} 1.0105u {0.9*vdd} 1.011u {0.8*vdd
 * a 100 Tohm shunt on every node for the floating switch nodes, about 10 fA a node
 .option rshunt=1e14
 
-.tran 50n 148u 0 100n uic
+* 25 ns steps at most, as in the density deck: with 100 ns the ss_cold run
+* stopped at the end of the first CLK period (timestep too small at vrefp)
+.tran 50n 148u 0 25n uic
 
 .control
 set num_threads=1
