@@ -55,7 +55,7 @@ model:
 	python3 model/model_run.py sweep tests/cases/model_params_typical.txt build/model
 
 # the main job: ones density of the whole circuit at tt, +0.5 of full scale
-density: sequencer
+density: sequencer pex
 	signoff sim signoff/reslume.toml density --corner tt --at input_fs=0.5 --samples 0
 
 # offsets over 32 mismatch seeds at tt, a sweep outside CI
@@ -70,7 +70,7 @@ mismatch:
 CROSSING_BENCHES = bias_startup comparator clkgen ota1_loop ota2_loop
 CROSSING_CORNERS = ss_cold_typical,ff_hot_low,tt_passives_wcs,tt_passives_bcs
 
-crossings: sequencer
+crossings: sequencer pex
 	mkdir -p build
 	signoff sim crossings/reslume_crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
 		-j 2 --out build/crossings > build/crossings.log 2>&1; status=$$?; cat build/crossings.log; exit $$status
@@ -82,7 +82,7 @@ clean:
 # nominal +/-0.5 FS runs with their mismatch samples, and 0 and +/-0.25 FS
 DATASHEET = build/datasheet
 DATASHEET_RUN ?= the make datasheet runs in $(DATASHEET)
-datasheet: sequencer layout
+datasheet: sequencer layout pex
 	signoff sim signoff/reslume.toml model --corner tt,ss_cold,ff_hot -j 3 --out $(DATASHEET)/model
 	signoff sim signoff/reslume.toml density --corner tt --at input_fs=0.5,-0.5 --out $(DATASHEET)/density -j 4
 	signoff sim signoff/reslume.toml density --corner tt --at input_fs=0,0.25,-0.25 --samples 0 \

@@ -28,7 +28,7 @@ The CPU time of one density run at tt, with the ramped bench edges, was 1,150 CP
 
 The four-flip-flop sequencer was the first attempt and gained nothing, since the latch, the preset and the driven Cd2 units took back its devices. The looser reltol moved no count at tt, but it was not checked at the other corners and samples, so sign-off keeps reltol 1e-4. The budget of 12 CPU-min (720 s) is missed after these three attempts, with a best figure of 1,383 CPU-s, and stays open. The whole density set of sign-off (14 runs) took 66 minutes of wall time on seven cores.
 
-The simulated netlist now holds 485 MOS, as the density bench counts it through the cells and includes of each run (``simulated_mos``): the sequencer 154, the clock generator 54, the second integrator 48, the first 30, the comparator 26, the bias 13, and the two extracted OTAs 80 each, since Magic makes every finger and dummy a device of its own.
+With Magic's netlist of both OTAs the simulated netlist held 485 MOS (385 since their extraction is merged, below), as the density bench counts it through the cells and includes of each run (``simulated_mos``): the sequencer 154, the clock generator 54, the second integrator 48, the first 30, the comparator 26, the bias 13, and the two extracted OTAs 80 each, since Magic makes every finger and dummy a device of its own.
 
 The agreement bench simulated six of the whole-circuit cases a second time. The density bench now runs the model's block benches and the model beside the transistors in its nominal runs and prints ``density_difference`` itself, so each case is simulated once, and it prints the transistor run's CPU time, Newton iterations and accepted and rejected points with its figures.
 
@@ -236,7 +236,13 @@ The eight sample runs were compared with references at the sign-off settings, ru
 
 The bench clock's breakpoints were measured as the next lever, on 40 us slices and not as an attempt: with the CLK ramps broken every 1 ns instead of every 0.5 ns (the same 5 ns linear edges), the tt +0.5 FS slice took 45,190 iterations against 46,896 at the sign-off settings (9,594 accepted points against 10,278), and 36,970 against 37,529 with trtol 50 after 10 us, with no DOUT bit changed in the 14 cycles at tt and ss_cold +0.5 FS. So the edges' breakpoints cost only about 4 % of the iterations, although about a third of the accepted points of a cycle lie in the two 5 ns ramps.
 
-Co-simulating the sequencer's flip-flops in the sample runs was tried on a small deck first and not adopted: ngspice sets trtol to 1 in any deck that holds an XSPICE device, as its manual says, and an ``option trtol`` in the control block does not change that. An RC deck gave 51 accepted points at trtol 20, 164 at trtol 7 and 351 at trtol 20 with one ``adc_bridge`` added, so the bridges to the RTL would cost more steps than the 104 flip-flop transistors.
+Co-simulating the sequencer's flip-flops in the sample runs was tried on a small deck first and not adopted: ngspice sets trtol to 1 in any deck that holds an XSPICE device, as its manual says, and an ``option trtol`` in the control block does not change that. An RC deck gave 51 accepted points at trtol 20, 164 at trtol 7 and 351 at trtol 20 with one ``adc_bridge`` added, so the bridges to the RTL would cost more steps than the flip-flops' 128 transistors (four kit ``sg13g2_dfrbpq_1`` of 32 each).
+
+A ninth attempt took the fewer-devices lever in OTA1's extraction. Magic writes each of the drawn OTA's fingers and dummies as a MOS of its own, 80 in a copy, and ngspice evaluates each one at every iteration. ``layout/merge_parallel.py`` (``make pex``) reads the netlist that ``signoff extract signoff/ota1.toml`` writes from Magic and merges the fingers that share all four nets and every size (length, width, junction areas and perimeters) into one kit device with ``m`` equal to their count; the two dummies whose four terminals lie on one net, which carry no current and no charge, are left out. The kit's PSP model multiplies its currents and charges by ``m``, and its mismatch sigma falls as 1/sqrt(m w l), as for the sum of independent fingers. Every parasitic capacitance stays as Magic extracted it. A copy of the OTA goes from 80 MOS to 30 (28 in its schematic), and the whole-circuit netlist from 485 simulated MOS to 385. ``signoff/reslume.toml`` names the merged netlist as the cell's ``extracted`` netlist, which signoff matches against the schematic and checks for at least half of Magic's capacitance in every run; ``signoff/ota1.toml`` keeps Magic's own netlist. The OTA1 loop bench at tt (``signoff sim ... ota1_loop --corner tt``) printed the same figures to five digits from both netlists. On 30 us slices of the tt +0.5 FS density deck made from the decks of the ``signoff sim`` run of 92aec89 above, two side by side, the merged netlist took 113 CPU-s and 34,631 iterations against 140 CPU-s and 34,586.
+
+The clean-clone ``.ci/run`` of commit 5939ed3, which made that change alone, took 115 minutes (``signoff/reslume.toml`` 113 minutes: its rows 106, its four faults 7). Its density runs took 633,897 to 648,189 iterations, about as many as before, and 2,841 to 3,066 CPU-s a nominal run and 2,850 to 3,200 a sample run with eight side by side, against 4,360 to 4,430 and 3,799 to 3,872 with Magic's netlist: about a third less, more than the slices showed. Against the nominal references at the sign-off settings (the table above), all six nominal runs held every figure: the same ones counts, the wake to 0.01 ns and every common-mode figure to 0.018 mV. The sample runs are new draws of the same mismatch, since the merged netlist draws one value for a merged device where Magic's drew one a finger; they gave 192, 193, 192 and 192 ones at +0.5 FS and 64, 65, 64 and 64 at -0.5 FS (ones error at most 0.0039 against 0.02), and common-mode figures up to 9.2 mV from the old samples'. That run failed one row: the power bench at ss_cold stopped at 2.953 us, the end of the first CLK period, with timestep too small at vrefp, and gave no ``active_power_corners`` figure there (Whole circuit, below). A trial of trtol 50 after READY on the merged netlist ran beside it at the lowest priority and was ended unfinished, so it gives no figure.
+
+The clean-clone ``.ci/run`` of commit f8f532c, which adds the power deck's fix (Whole circuit, below), ended in SIGNOFF PASS for both configurations after 94 minutes (``signoff/reslume.toml`` 92 minutes: its rows 88, its four faults 5), with every density figure equal to the 5939ed3 run's. Its first eight density runs took 2,812 to 2,884 CPU-s and the last six, with fewer runs beside them, 2,179 to 2,264 CPU-s. The 5939ed3 run had the fourteen trial runs beside it; its rows took 106 minutes and its faults 7. 94 minutes is under CI's 120 but over the 60-minute bar, so ``density_cpu_budget`` stays open. Judged by these runs, a 60-minute CI on this machine needs a density run of about 1,600 CPU-s with eight side by side, a little over half of the present one.
 
 The power-down current at ff_hot is 128.9 nA (power bench, both OTAs extracted), against 200 nA: 117.4 nA from VDD and 11.4 nA from the references. The first circuit drew 148.5 nA. The active power at tt is 48.3 uW, of which the preset replicas of the two OTAs take about 3.6 uW.
 
@@ -251,6 +257,9 @@ Whole-circuit operating point did not converge
 
 Whole-circuit runs stopped at clock edges
    With ``pulse`` sources the whole-circuit transients stopped with ``timestep too small`` 2 to 3 ns into a CLK edge, about once per 100 us at tt, and always named node VREFP, which says nothing about the cause. Shunts, gmin, Newton iterations, pivot tolerances, trapezoidal integration, KLU, current tolerances, reltol, plain resistors and pin wiring each failed or only moved the stop. Every 5 ns bench edge (CLK and PD) is now a linear PWL ramp with a breakpoint every 0.5 ns, repeated each period, which bounds the solver's step across the edge. The edge time, the 200 ohm source and the 50 fF pin wiring are unchanged. With it both tt runs of the first circuit ran their 517 us (ones densities 0.75 and 0.2461, READY 11.71 us after PD), and so does every density, power and restart run of the present circuit at the corners that its rows use. The power bench forced to ss_cold, where it then carried no row, once stopped 0.14 us into its supply ramp, before any clock edge. The stop did not come back in any later run at ss_cold, with the drawn or the schematic OTAs, nor in the tree of the commit that had recorded it, so its cause is not known. The power bench now runs at every corner under the row ``active_power_corners``, where a stop voids the row. The kit's models are used unchanged.
+
+Power run stopped with the merged OTA extraction
+   With OTA1's extraction merged finger by finger (commit 5939ed3), the power bench at ss_cold stopped at 2.953 us, where the bench clock's first period ends and its PWL repeats, with ``timestep too small`` at vrefp. Its deck allowed 100 ns steps, the density and restart decks 25 ns, with which the density runs had stopped less often. The power deck now allows 25 ns as well. Run by hand from that CI's decks (the merged netlist, three side by side, 630 to 643 CPU-s each), ss_cold ran to its end with 33.90 uW active and 15.76 nA in power-down, and tt and ff_hot gave 48.3222 and 69.8756 uW and 20.857 and 128.759 nA, against 48.3225 and 69.8758 uW and 20.849 and 128.751 nA with 100 ns steps.
 
 OTA2 virtual ground climbed
    In the first circuit the OTA2 virtual-ground common mode climbed to 0.44 V at tt over the 256 cycles. The OTA outputs sat at 0.36 to 0.46 V in reset, where the second stage was diode-connected, so Ci2 stored a common-mode error, and in phi1 only the Cd2 unit that moved pulled it back, since the resting unit and Cs2's shorted bottom plates floated. Each Cd2 unit now sits on a reference in both phases, and the outputs are held at 0.55 V in reset (see the OTA section). The highest OTA2 virtual-ground common mode at the phase ends over the 256 cycles is now 0.313 V at tt with the schematic OTA.

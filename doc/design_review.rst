@@ -130,7 +130,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - RV-12
      - CI took 90 to 115 minutes on eight cores, with 530 accepted and 21 % rejected points a cycle, 82 % of them just after the CLK edges, device evaluation at 85 % of the time, and six whole-circuit cases simulated twice.
      - serious
-     - The density bench runs the model beside the transistors in its nominal runs, so each case is simulated once, and the short configurations run side by side before the whole circuit. No cheaper transient is adopted yet: KLU with reltol 1e-3, and reltol 1e-3 with trtol 20 after READY, stopped runs; trtol 50 after READY (a quarter fewer iterations) moved the ss_cold +0.5 FS ones count by one.
+     - The density bench runs the model beside the transistors in its nominal runs, so each case is simulated once, the short configurations run side by side before the whole circuit, and OTA1's extraction runs with its parallel fingers merged (485 simulated MOS to 385, about a third less CPU a density run; the clean-clone CI of f8f532c took 94 minutes). No cheaper transient is adopted yet: KLU with reltol 1e-3, and reltol 1e-3 with trtol 20 after READY, stopped runs; trtol 50 after READY (a quarter fewer iterations) moved the ss_cold +0.5 FS ones count by one.
      - Clean-clone CI time in the README; attempts with their CPU time in the design notes; pending row ``density_cpu_budget`` while it misses
    * - RV-13
      - The circuit faults patch schematics, which a drawn int1 or clock generator would no longer simulate, so they would be reported as not caught.
@@ -141,7 +141,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - The choppers, their phases and the other drawn blocks would bring about 595 simulated MOS and 36 CPU-min a run.
      - serious
      - The simulated netlist is budgeted at 480 MOS and counted with each change; the density bench prints ``simulated_mos``.
-     - Not built yet for the chopper and the drawn blocks; today's count (485) is in the design notes
+     - Not built yet for the chopper and the drawn blocks; OTA1's extraction is simulated with its parallel fingers merged (80 MOS a copy to 30), and today's count (385) is in the design notes
    * - RV-15
      - Switching nets on shared buses beside the virtual-ground pairs would couple unequally into the two halves.
      - serious
@@ -170,7 +170,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - RV-20
      - Co-simulated flip-flops in the corner runs would take the wake and sequence rows from RTL.
      - serious
-     - No run co-simulates the flip-flops; every density run, power and restart keeps the transistor sequencer. Co-simulation was not adopted for the sample runs either: ngspice sets trtol to 1 in any deck with an XSPICE device, which costs more steps than the flip-flops' 104 transistors.
+     - No run co-simulates the flip-flops; every density run, power and restart keeps the transistor sequencer. Co-simulation was not adopted for the sample runs either: ngspice sets trtol to 1 in any deck with an XSPICE device, which costs more steps than the flip-flops' 128 transistors.
      - ``wake_time`` and ``sequence_skips`` rows at every corner
    * - RV-21
      - A tolerance accepted on the nominal runs alone would also drive the sample runs unseen.

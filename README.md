@@ -93,7 +93,7 @@ The drawn OTA1 with its CMFB has its own configuration, `signoff/ota1.toml`, wit
 |---|---|
 | `circuits/` | one hand-written SPICE subcircuit a block |
 | `rtl/` | the sequencer's SystemVerilog, its Yosys script and the writer of its kit-cell netlist |
-| `layout/` | the OTA1 layout script, its plot and the own rule checks (LU.b, wide-metal spacing) |
+| `layout/` | the OTA1 layout script, its plot, the own rule checks (LU.b, wide-metal spacing) and the merge of parallel fingers in its extraction |
 | `benches/` | ngspice decks, the shared clock and pin includes, and the density and sequencer command benches |
 | `figures/` | scripts that read the decks' tables and print the figures |
 | `model/` | the real-number model, its testbenches, the parameter benches' reader and the model runners |
@@ -108,7 +108,7 @@ The project needs the machine's ngspice, Yosys (with `read_slang`), Icarus Veril
 
 ## Commands
 
-Build the sequencer netlist and the OTA1 layout (`make`), and run the main job, the ones density of the whole circuit at the typical corner:
+Build the sequencer netlist, the OTA1 layout and the extraction that the whole-circuit configuration simulates, Magic's with its parallel fingers merged (`make`), and run the main job, the ones density of the whole circuit at the typical corner:
 
 ```
 make density
@@ -140,4 +140,4 @@ make layout layout-plot
 
 `.ci/run` builds everything, runs the tests, then runs `signoff run` on the short configurations side by side and on `signoff/reslume.toml` with every core, and prints the wall time of each configuration and of the whole run.
 
-The last clean-clone run, of commit 9e0f68c (empty HOME, eight cores), ended in SIGNOFF PASS for both configurations after 129 minutes: `signoff/ota1.toml` in 42 s and `signoff/reslume.toml` in 126 minutes, with reference runs of the design notes beside it. Its density deck ran the 256 counted cycles with a looser truncation-error ratio, which moved one ones count, so that setting is not adopted and the committed deck runs at the sign-off settings, with about a third more iterations a run. On this machine one such run took 4,360 to 4,430 CPU-s with eight side by side, so the whole CI needs more than its 120 minutes; no clean-clone run of the committed deck was made. The sign-off time is therefore still open, and `density_cpu_budget` stays in `signoff/pending` (`doc/design_notes.rst`, Simulation budgets).
+The last clean-clone run, of commit f8f532c (empty HOME, eight cores), ended in SIGNOFF PASS for both configurations after 94 minutes: `signoff/ota1.toml` in 21 s and `signoff/reslume.toml` in 92 minutes, its rows 88 and its four faults 5. Its density deck runs at the sign-off settings, and the whole-circuit configuration simulates OTA1's extraction with its parallel fingers merged, 385 simulated MOS where Magic's netlist gave 485. One density run took 2,812 to 2,884 CPU-s with eight side by side and 2,179 to 2,264 CPU-s with six. That is under CI's 120 minutes but over the 60-minute bar, so the sign-off time stays open and `density_cpu_budget` stays in `signoff/pending` (`doc/design_notes.rst`, Simulation budgets). The commits after f8f532c change the docs and three make targets that CI does not run (`density`, `crossings` and `datasheet` now build the merged extraction first).
