@@ -4,6 +4,17 @@ The transistor run is benches/density.sp behind this corner's header and cells.
 A nominal run also measures the model's block figures at the same corner and
 runs the model from the same PD release and input. A mismatch-sample run skips
 the model, since its block benches would draw a mismatch of their own.
+
+A mismatch-sample run feeds only the ones-error row over mismatch. There the
+sequencer's four kit flip-flops run as the RTL's register in XSPICE event models
+(rtl/sequencer_register.spice) beside the transistors; every gate of the
+sequencer stays a kit transistor cell, so the nets that reach analog blocks keep
+their drivers. The sample run's deck also keeps trtol at ngspice's default of 7
+through the power-up (a deck with XSPICE devices would otherwise run at 1), and
+pauses 1.2 us after READY to run its 256 counted cycles at trtol 50. The corner
+runs simulate benches/density.sp as it is, at the sign-off settings throughout,
+with the whole transistor sequencer that their wake time, sequence and
+common-mode figures come from.
 """
 
 import argparse
@@ -14,17 +25,35 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from figures.density_figures import COLUMNS, CYCLES, density_figures
-from figures.waveforms import WaveformError, read_table
+from figures.waveforms import WaveformError, first_crossing, read_table
 from model import model_parameters, model_run
 from model.icarus import CHIP_SOURCES, ROOT, IcarusError, compile_bench, figure, run_bench
 
 DENSITY_DECK = os.path.join(ROOT, "benches", "density.sp")
+# the kit flip-flop of the synthesised sequencer and the register that stands in for it
+FLIP_FLOP = "sg13g2_dfrbpq_1"
+REGISTER = "reslume_register_cosim"
+REGISTER_MODEL = os.path.join(ROOT, "rtl", "sequencer_register.spice")
+FLIP_FLOP_PINS = 6
 MOS_MASTERS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
 # solver statistics that the deck's rusage prints at its end
 STATISTICS = {"iterations": "Total iterations", "accepted_points": "Accepted timepoints",
               "rejected_points": "Rejected timepoints"}
 # ngspice ends a stopped transient with exit status 0
 STOPS = ("error", "timestep too small", "aborted")
+# the deck pauses here and resumes at its looser tolerance
+TOLERANCE_CHANGE = re.compile(r"^stop\s+when\s+time\s*>\s*(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
+# A sample run's control lines. ngspice lowers trtol to 1 in a deck with XSPICE
+# devices; xtrtol sets the trtol such a deck uses. The power-up, reset release
+# and READY (8.8 us) run at the header's settings with trtol 7, where the
+# flip-flops and the PD release need them; the counted cycles from 10 us at
+# trtol 50 and the same reltol 1e-4: a quarter fewer iterations, and every
+# figure of the eight sample runs held against trtol 7 throughout. trtol 100
+# aborted four of them. A corner run keeps trtol 7 throughout, since a looser
+# ratio after READY moved the count of one corner run (trtol 50 on Magic's OTA
+# netlist, trtol 100 on the merged one); doc/design_notes.rst, Simulation budgets.
+SAMPLE_START = ["set xtrtol=7"]
+SAMPLE_RUN = ["stop when time > 10u", "run", "delete all", "set xtrtol=50", "option trtol=50", "resume"]
 
 
 class DensityError(Exception):
@@ -68,6 +97,31 @@ def logical_lines(path, seen=None):
         else:
             lines.append(line)
     return lines
+
+
+def cosimulated_cells(netlist, path):
+    """The cells with every kit flip-flop instance turned into the RTL's register; returns how many.
+
+    The netlist is written out whole, its includes read in place, so the copy
+    does not depend on where signoff put the sequencer's netlist.
+    """
+    lines = []
+    count = 0
+    for line in logical_lines(netlist):
+        words = line.split()
+        if words and words[0].lower().startswith("x") and master_of(line) == FLIP_FLOP:
+            nodes = [word for word in words[1:-1] if "=" not in word]
+            if len(nodes) != FLIP_FLOP_PINS or len(words) != FLIP_FLOP_PINS + 2:
+                raise DensityError(f"a {FLIP_FLOP} instance without its {FLIP_FLOP_PINS} pins alone: {line!r}")
+            line = " ".join([words[0], *nodes, REGISTER])
+            count += 1
+        lines.append(line)
+    if count == 0:
+        raise DensityError(f"no {FLIP_FLOP} instance in {netlist}")
+    with open(path, "w") as handle:
+        handle.write("\n".join([f"* {netlist} with its {count} {FLIP_FLOP} flip-flops as the RTL's register",
+                                 f".include {REGISTER_MODEL}", *lines, ""]))
+    return count
 
 
 def master_of(line):
@@ -130,6 +184,25 @@ def ngspice_errors(log):
     return [line.strip() for line in log.splitlines() if any(stop in line.lower() for stop in STOPS)]
 
 
+def tolerance_change(deck_text):
+    """Time in s at which the deck leaves the header's tolerance: its one 'stop when time >' line."""
+    found = TOLERANCE_CHANGE.findall(deck_text)
+    if len(found) != 1:
+        raise DensityError(f"the deck has {len(found)} 'stop when time >' lines, expected one")
+    try:
+        return model_parameters.spice_number(found[0])
+    except model_parameters.MeasurementError as error:
+        raise DensityError(f"the tolerance change: {error}") from None
+
+
+def ready_before_change(table, vdd, change):
+    """READY must rise while the power-up still runs at the header's tolerance."""
+    ready = first_crossing(table["time"], table["v(ready)"], vdd / 2, rising=True, what="READY")
+    if ready >= change:
+        raise DensityError(f"READY rises at {ready * 1e6:.3f} us, after the tolerance change at {change * 1e6:g} us")
+    return ready
+
+
 def wait_for(process):
     """Exit status and CPU seconds of a finished child."""
     _, status, usage = os.wait4(process.pid, 0)
@@ -137,16 +210,30 @@ def wait_for(process):
     return process.returncode, usage.ru_utime + usage.ru_stime
 
 
-def start_transistors(header, netlist, input_fs, workdir):
+def sample_deck(text):
+    """The deck of a mismatch-sample run: xtrtol set after num_threads, and its one run paused after READY."""
+    lines = text.splitlines()
+    threads = [index for index, line in enumerate(lines) if line.strip().lower() == "set num_threads=1"]
+    runs = [index for index, line in enumerate(lines) if line.strip().lower() == "run"]
+    if len(threads) != 1 or len(runs) != 1 or runs[0] < threads[0]:
+        raise DensityError(f"the deck has {len(threads)} 'set num_threads=1' and {len(runs)} 'run' lines "
+                           "in that order, expected one of each")
+    lines[runs[0]:runs[0] + 1] = SAMPLE_RUN
+    lines[threads[0] + 1:threads[0] + 1] = SAMPLE_START
+    return "\n".join(lines) + "\n"
+
+
+def start_transistors(header, netlist, input_fs, workdir, sample=False):
     os.makedirs(workdir, exist_ok=True)
     deck = os.path.join(workdir, "density.sp")
+    text = transistor_deck(header, netlist, input_fs, DENSITY_DECK)
     with open(deck, "w") as handle:
-        handle.write(transistor_deck(header, netlist, input_fs, DENSITY_DECK))
+        handle.write(sample_deck(text) if sample else text)
     log = open(os.path.join(workdir, "run.log"), "w")
     return subprocess.Popen(["ngspice", "-b", deck], cwd=workdir, stdout=log, stderr=subprocess.STDOUT), log
 
 
-def transistor_density(process, log, workdir, vdd, input_fs):
+def transistor_density(process, log, workdir, vdd, input_fs, paused=False):
     status, cpu = wait_for(process)
     log.close()
     with open(log.name) as handle:
@@ -154,7 +241,11 @@ def transistor_density(process, log, workdir, vdd, input_fs):
     errors = ngspice_errors(text)
     if status != 0 or errors:
         raise DensityError(f"ngspice failed ({status}): {'; '.join(errors[:3])}")
-    figures = density_figures(read_table(os.path.join(workdir, "density.txt"), COLUMNS), vdd, input_fs)
+    table = read_table(os.path.join(workdir, "density.txt"), COLUMNS)
+    if paused:
+        with open(os.path.join(workdir, "density.sp")) as handle:
+            ready_before_change(table, vdd, tolerance_change(handle.read()))
+    figures = density_figures(table, vdd, input_fs)
     return figures, {**solver_statistics(text), "cpu_s": cpu}
 
 
@@ -191,11 +282,26 @@ def main(argv=None):
     sample = bool(os.environ.get("SIGNOFF_SEED"))
 
     workdir = os.path.join(args.workdir, "transistors")
-    process, log = start_transistors(header, netlist, args.input_fs, workdir)
+    registers = 0
+    if sample:
+        os.makedirs(workdir, exist_ok=True)
+        cells = os.path.join(workdir, "cells_cosim.spice")
+        try:
+            registers = cosimulated_cells(netlist, cells)
+        except (DensityError, OSError) as error:
+            print(f"density failed: {error}", file=sys.stderr)
+            return 1
+    else:
+        cells = netlist
+    try:
+        process, log = start_transistors(header, cells, args.input_fs, workdir, sample)
+    except (DensityError, OSError) as error:
+        print(f"density failed: {error}", file=sys.stderr)
+        return 1
     try:
         devices = simulated_mos(os.path.join(workdir, "density.sp"))
         model = None if sample else model_beside(header, netlist, args.workdir, args.input_fs)
-        transistors, statistics = transistor_density(process, log, workdir, vdd, args.input_fs)
+        transistors, statistics = transistor_density(process, log, workdir, vdd, args.input_fs, paused=sample)
     except (DensityError, IcarusError, WaveformError, model_run.ModelError, model_parameters.MeasurementError,
             OSError) as error:
         process.kill()
@@ -205,6 +311,7 @@ def main(argv=None):
     for name, value in transistors.items():
         print(f"{name} = {value:.6g}")
     print(f"simulated_mos = {devices}")
+    print(f"cosimulated_flip_flops = {registers}")
     for name, value in statistics.items():
         print(f"transistor_{name} = {value:.6g}")
     if model is not None:

@@ -170,8 +170,8 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - RV-20
      - Co-simulated flip-flops in the corner runs would take the wake and sequence rows from RTL.
      - serious
-     - No run co-simulates the flip-flops; every density run, power and restart keeps the transistor sequencer. Co-simulation was not adopted for the sample runs either: ngspice sets trtol to 1 in any deck with an XSPICE device, which costs more steps than the flip-flops' 128 transistors.
-     - ``wake_time`` and ``sequence_skips`` rows at every corner
+     - Only the density bench's eight mismatch-sample runs, which feed only ``ones_error_mismatch``, co-simulate the four flip-flops, as the RTL's register in XSPICE event models (``rtl/sequencer_register.spice``), with ``set xtrtol=7`` so that ngspice does not lower trtol to 1; the sequencer's gates stay transistors. Every corner run of the density bench, power, restart and clkgen keep the transistor sequencer: 385 simulated MOS there, 257 in a sample run.
+     - ``wake_time`` and ``sequence_skips`` rows at every corner; ``tests/test_density_bench.py`` checks that a nominal run simulates signoff's cells as they are, and runs the register in ngspice
    * - RV-21
      - A tolerance accepted on the nominal runs alone would also drive the sample runs unseen.
      - serious

@@ -1,4 +1,5 @@
 import os
+import subprocess
 import sys
 
 import pytest
@@ -9,11 +10,12 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import density_bench
-from density_bench import (DensityError, main, model_density, simulated_mos, solver_statistics, transistor_deck,
-                           transistor_density)
+from density_bench import (REGISTER, REGISTER_MODEL, DensityError, cosimulated_cells, main, model_density,
+                           simulated_mos, solver_statistics, tolerance_change, transistor_deck, transistor_density)
 from test_figures import READY_AT, VDD, density_table
 
-IDEAL = os.path.join(ROOT, "tests", "cases", "model_params_ideal.txt")
+CASES = os.path.join(ROOT, "tests", "cases")
+IDEAL = os.path.join(CASES, "model_params_ideal.txt")
 STATISTICS = """Total iterations = 46432
 Transient iterations = 92864
 Transient timepoints = 20273
@@ -38,9 +40,12 @@ def finished_processes(monkeypatch):
     monkeypatch.setattr(density_bench, "wait_for", lambda process: (process.status, 1234.0))
 
 
-def finished_run(tmp_path, status, log_text, bits):
+def finished_run(tmp_path, status, log_text, bits, change_s=READY_AT + 0.1e-6):
+    """The table of a finished run, its log, and its deck with the tolerance change at change_s."""
     density_table(tmp_path, bits, ready_at=READY_AT)
     (tmp_path / "run.log").write_text(log_text)
+    (tmp_path / "density.sp").write_text(f"Title\n.tran 5n 517u 0 25n uic\n.control\nstop when time > {change_s!r}\n"
+                                         "run\ndelete all\noption reltol=1e-3\nresume\n.endc\n.end\n")
     return Finished(status), open(tmp_path / "run.log")
 
 
@@ -57,12 +62,50 @@ def test_deck_behind_header_and_netlist(tmp_path):
     assert text[7] == ".tran 1n 1u"
 
 
-def test_transistor_density_of_a_finished_run(tmp_path):
+@pytest.mark.parametrize("paused", [False, True])
+def test_transistor_density_of_a_finished_run(tmp_path, paused):
     process, log = finished_run(tmp_path, 0, STATISTICS + "ngspice-45 done\n", [1, 1, 1, 0] * 64)
-    figures, statistics = transistor_density(process, log, str(tmp_path), VDD, 0.5)
+    figures, statistics = transistor_density(process, log, str(tmp_path), VDD, 0.5, paused=paused)
     assert figures["ones_density"] == pytest.approx(0.75)
     assert statistics == {"iterations": 46432, "accepted_points": 15879, "rejected_points": 4394,
                           "cpu_s": 1234.0}
+
+
+def test_corner_run_needs_no_pause(tmp_path):
+    # a corner run simulates the plain deck, whose one run has no pause
+    process, log = finished_run(tmp_path, 0, STATISTICS + "ngspice-45 done\n", [1, 1, 1, 0] * 64)
+    (tmp_path / "density.sp").write_text("Title\n.tran 5n 517u 0 25n uic\n.control\nrun\n.endc\n.end\n")
+    figures, _ = transistor_density(process, log, str(tmp_path), VDD, 0.5)
+    assert figures["ones_density"] == pytest.approx(0.75)
+
+
+def test_sample_run_without_its_pause_fails(tmp_path):
+    process, log = finished_run(tmp_path, 0, STATISTICS + "ngspice-45 done\n", [1, 1, 1, 0] * 64)
+    (tmp_path / "density.sp").write_text("Title\n.tran 5n 517u 0 25n uic\n.control\nrun\n.endc\n.end\n")
+    with pytest.raises(DensityError, match="stop when time"):
+        transistor_density(process, log, str(tmp_path), VDD, 0.5, paused=True)
+
+
+PLAIN_CONTROL = ".tran 5n 517u 0 25n uic\n.control\nset num_threads=1\nsave v(dout)\nrun\nwrdata d.txt v(dout)\nquit\n.endc\n"
+
+
+def test_sample_deck_sets_xtrtol_and_pauses_its_run():
+    lines = density_bench.sample_deck("Title\n" + PLAIN_CONTROL).splitlines()
+    assert lines == ["Title", ".tran 5n 517u 0 25n uic", ".control", "set num_threads=1", "set xtrtol=7",
+                     "save v(dout)", "stop when time > 10u", "run", "delete all", "set xtrtol=50",
+                     "option trtol=50", "resume", "wrdata d.txt v(dout)", "quit", ".endc"]
+    # the pause lies 1.2 us after READY at 8.8 us, and the bench reads it back
+    assert tolerance_change("\n".join(lines)) == pytest.approx(10e-6)
+
+
+@pytest.mark.parametrize("text", [PLAIN_CONTROL.replace("run\n", ""),
+                                  PLAIN_CONTROL.replace("run\n", "run\nrun\n"),
+                                  PLAIN_CONTROL.replace("set num_threads=1\n", ""),
+                                  PLAIN_CONTROL.replace("set num_threads=1\nsave v(dout)\nrun\n",
+                                                        "run\nsave v(dout)\nset num_threads=1\n")])
+def test_sample_deck_without_one_run_after_num_threads_fails(text):
+    with pytest.raises(DensityError, match="expected one of each"):
+        density_bench.sample_deck("Title\n" + text)
 
 
 @pytest.mark.parametrize("status, log_text", [
@@ -75,6 +118,38 @@ def test_failed_transistor_run_raises(tmp_path, status, log_text):
     process, log = finished_run(tmp_path, status, log_text, [1, 0] * 128)
     with pytest.raises(DensityError):
         transistor_density(process, log, str(tmp_path), VDD, 0.0)
+
+
+@pytest.mark.parametrize("text, expected", [
+    ("run\nstop when time > 10u\nrun\n", 10e-6),
+    ("STOP  WHEN TIME>2.5e-6\n", 2.5e-6),
+])
+def test_tolerance_change_is_read_from_the_deck(text, expected):
+    assert tolerance_change(text) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("text", ["run\nresume\n",
+                                  "stop when time > 10u\nstop when time > 20u\n",
+                                  "stop when time > soon\n",
+                                  "* stop when time > 10u\n"])
+def test_missing_or_garbled_tolerance_change_fails(text):
+    with pytest.raises(DensityError):
+        tolerance_change(text)
+
+
+def test_ready_after_the_tolerance_change_fails(tmp_path):
+    # READY rises at READY_AT; a change 0.1 us before it leaves the power-up at the looser tolerance
+    process, log = finished_run(tmp_path, 0, STATISTICS + "ngspice-45 done\n", [1, 1, 1, 0] * 64,
+                                change_s=READY_AT - 0.1e-6)
+    with pytest.raises(DensityError, match="after the tolerance change"):
+        transistor_density(process, log, str(tmp_path), VDD, 0.5, paused=True)
+
+
+def test_missing_deck_of_a_sample_run_raises(tmp_path):
+    process, log = finished_run(tmp_path, 0, STATISTICS + "ngspice-45 done\n", [1, 1, 1, 0] * 64)
+    (tmp_path / "density.sp").unlink()
+    with pytest.raises(OSError):
+        transistor_density(process, log, str(tmp_path), VDD, 0.5, paused=True)
 
 
 def test_missing_transistor_table_raises(tmp_path):
@@ -144,19 +219,28 @@ def test_model_density_follows_the_input(tmp_path, input_fs, expected):
     assert ready_us == pytest.approx(1.0 + 4 * 1.953125, abs=0.001)
 
 
-def run_main(monkeypatch, tmp_path, seed, capsys):
+def run_main(monkeypatch, tmp_path, seed, capsys, netlist=os.path.join(CASES, "cosim_cells.spice")):
     """main with the simulations replaced: the transistors give 0.75, the model 0.7421875."""
     calls = []
     for name, value in (("SIGNOFF_INPUT_FS", "0.5"), ("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_HEADER", "h"),
-                        ("SIGNOFF_NETLIST", "n"), ("SIGNOFF_VDD", "1.2"), ("SIGNOFF_SEED", seed)):
+                        ("SIGNOFF_NETLIST", netlist), ("SIGNOFF_VDD", "1.2"), ("SIGNOFF_SEED", seed)):
         monkeypatch.setenv(name, value)
-    monkeypatch.setattr(density_bench, "start_transistors", lambda *args: (Finished(0), None))
+
+    def start_transistors(header, cells, input_fs, workdir, sample):
+        calls.append(("cells", cells, sample))
+        return Finished(0), None
+
+    monkeypatch.setattr(density_bench, "start_transistors", start_transistors)
     monkeypatch.setattr(density_bench, "simulated_mos", lambda deck: 381)
-    monkeypatch.setattr(density_bench, "transistor_density",
-                        lambda *args: ({"ones_density": 0.75, "ones_error": 0.0}, {"iterations": 5.0}))
+
+    def transistor_density(*args, paused):
+        calls.append(("paused", paused))
+        return {"ones_density": 0.75, "ones_error": 0.0}, {"iterations": 5.0}
+
+    monkeypatch.setattr(density_bench, "transistor_density", transistor_density)
 
     def model_beside(*args):
-        calls.append(args)
+        calls.append(("model", args))
         return 0.7421875, 8.8
 
     monkeypatch.setattr(density_bench, "model_beside", model_beside)
@@ -166,20 +250,139 @@ def run_main(monkeypatch, tmp_path, seed, capsys):
 
 def test_nominal_run_prints_the_difference(monkeypatch, tmp_path, capsys):
     status, calls, out = run_main(monkeypatch, tmp_path, "", capsys)
-    assert status == 0 and len(calls) == 1
+    assert status == 0 and [call[0] for call in calls] == ["cells", "model", "paused"]
+    # the nominal run simulates signoff's cells as they are, in the plain deck, without a pause
+    assert calls[0] == ("cells", os.path.join(CASES, "cosim_cells.spice"), False)
+    assert calls[2] == ("paused", False)
     assert "ones_density = 0.75\n" in out
     assert "simulated_mos = 381\n" in out
+    assert "cosimulated_flip_flops = 0\n" in out
     assert "density_difference = 0.007812\n" in out
 
 
-def test_sample_run_skips_the_model(monkeypatch, tmp_path, capsys):
+def test_sample_run_skips_the_model_and_cosimulates_the_flip_flops(monkeypatch, tmp_path, capsys):
     status, calls, out = run_main(monkeypatch, tmp_path, "3", capsys)
-    assert status == 0 and calls == []
+    assert status == 0 and calls == [("cells", str(tmp_path / "transistors" / "cells_cosim.spice"), True),
+                                     ("paused", True)]
     assert "ones_density = 0.75\n" in out
+    assert "cosimulated_flip_flops = 2\n" in out
     assert "density_difference" not in out
+
+
+def test_sample_run_without_flip_flops_fails(monkeypatch, tmp_path, capsys):
+    netlist = tmp_path / "plain.spice"
+    netlist.write_text("xn y a 0 0 sg13_lv_nmos w=1u l=0.13u\n")
+    status, calls, _ = run_main(monkeypatch, tmp_path, "3", capsys, netlist=str(netlist))
+    assert status == 1 and calls == []
+
+
+def cosim_copy(tmp_path):
+    path = tmp_path / "cells_cosim.spice"
+    return cosimulated_cells(os.path.join(CASES, "cosim_cells.spice"), str(path)), path.read_text().splitlines()
+
+
+def test_flip_flops_become_the_register(tmp_path):
+    count, lines = cosim_copy(tmp_path)
+    assert count == 2
+    assert lines[1] == f".include {REGISTER_MODEL}"
+    assert f"x1 q1 clk vdd rb vdd vss {REGISTER}" in lines
+    # a continued instance is joined before its master is read
+    assert f"x2 q2 clk q1 rb vdd vss {REGISTER}" in lines
+    # the gate and the kit's own subcircuits are copied as they were, the include read in place
+    assert "x3 q1b q1 vdd vss sg13g2_inv_1" in lines
+    assert "xp y a vdd vdd sg13_lv_pmos w=2u  l=0.13u" in lines
+    assert not any(line.startswith(".include cosim_sequencer") for line in lines)
+
+
+def test_cosimulated_deck_holds_fewer_mos(tmp_path):
+    before = tmp_path / "before.sp"
+    before.write_text(f"Title\n.include {os.path.join(CASES, 'cosim_cells.spice')}\nxs clk rb q2 vdd 0 seq\n.end\n")
+    cosim_copy(tmp_path)
+    after = tmp_path / "after.sp"
+    after.write_text(f"Title\n.include {tmp_path / 'cells_cosim.spice'}\nxs clk rb q2 vdd 0 seq\n.end\n")
+    # two flip-flops of three MOS and one inverter of two, then the inverter alone
+    assert simulated_mos(str(before)) == 8
+    assert simulated_mos(str(after)) == 2
+
+
+@pytest.mark.parametrize("instance", ["x1 q1 clk vdd rb vdd vss sg13g2_dfrbpq_1 m=2",
+                                      "x1 q1 clk vdd rb vdd sg13g2_dfrbpq_1"])
+def test_flip_flop_instance_with_other_pins_fails(tmp_path, instance):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(instance + "\n")
+    with pytest.raises(DensityError, match="pins"):
+        cosimulated_cells(str(netlist), str(tmp_path / "copy.spice"))
+
+
+def test_cells_without_a_flip_flop_fail(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* the inverter alone\nx3 y a vdd vss sg13g2_inv_1\n")
+    with pytest.raises(DensityError, match="no sg13g2_dfrbpq_1"):
+        cosimulated_cells(str(netlist), str(tmp_path / "copy.spice"))
+
+
+def test_missing_cells_fail(tmp_path):
+    with pytest.raises(OSError):
+        cosimulated_cells(str(tmp_path / "absent.spice"), str(tmp_path / "copy.spice"))
+
+
+REGISTER_DECK = """Register from rtl/sequencer_register.spice, clocked every 100 ns
+.param vdd=1.2
+.include {model}
+vdd vdd 0 {{vdd}}
+* CLK rises at 10, 110, 210 ... ns and falls at 60, 160 ... ns
+vclk clk 0 pulse(0 {{vdd}} 10n 1n 1n 49n 100n)
+* reset_b high from 150 ns to 420 ns only
+vrb rb 0 pwl(0 0 150n 0 151n {{vdd}} 420n {{vdd}} 421n 0)
+x1 q1 clk vdd rb vdd 0 {register}
+x0 q0 clk 0 rb vdd 0 {register}
+.tran 0.1n 500n
+.control
+set xtrtol=7
+run
+wrdata {table} v(q1) v(q0)
+quit
+.endc
+.end
+"""
+
+
+def test_register_takes_d_on_the_rising_edge_and_clears_at_once(tmp_path):
+    deck = tmp_path / "register.sp"
+    table = tmp_path / "register.txt"
+    deck.write_text(REGISTER_DECK.format(model=REGISTER_MODEL, register=REGISTER, table=table))
+    subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, check=True, capture_output=True, timeout=60)
+    rows = [[float(word) for word in line.split()] for line in table.read_text().splitlines()]
+
+    def q(at_ns, column):
+        return min(rows, key=lambda row: abs(row[0] - at_ns * 1e-9))[column]
+
+    # cleared while reset_b is low, through the rising edge at 110 ns
+    assert q(140, 1) == pytest.approx(0, abs=0.01)
+    # not taken on the falling edge at 160 ns; taken on the rising edge, which crosses half the
+    # supply at 210.5 ns, within the kit cell's 0.2 ns and well under a nanosecond
+    assert q(205, 1) == pytest.approx(0, abs=0.01)
+    assert q(210.5, 1) == pytest.approx(0, abs=0.01)
+    assert q(211.5, 1) == pytest.approx(1.2, abs=0.01)
+    assert q(420.5, 1) == pytest.approx(1.2, abs=0.01)
+    # cleared at once when reset_b crosses half the supply at 420.5 ns, without a clock edge
+    assert q(421.5, 1) == pytest.approx(0, abs=0.01)
+    # a low d is taken as low
+    assert max(row[3] for row in rows) == pytest.approx(0, abs=0.01)
 
 
 def test_missing_settings_fail(monkeypatch, tmp_path):
     for name in ("SIGNOFF_INPUT_FS", "SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
         monkeypatch.delenv(name, raising=False)
     assert main(["--workdir", str(tmp_path)]) == 1
+
+
+@pytest.mark.parametrize("sample, paused", [(False, False), (True, True)])
+def test_the_written_deck_is_paused_in_a_sample_run_only(monkeypatch, tmp_path, sample, paused):
+    monkeypatch.setattr(density_bench.subprocess, "Popen", lambda *args, **kwargs: Finished(0))
+    _, log = density_bench.start_transistors("/h/header.spice", "/n/cells.spice", 0.5, str(tmp_path), sample)
+    log.close()
+    text = (tmp_path / "density.sp").read_text()
+    assert ("stop when time > 10u\n" in text) == paused
+    assert ("set xtrtol=7\n" in text) == paused
+    assert text.count("\nrun\n") == 1

@@ -29,7 +29,7 @@ PD  --> sequencer (four kit flip-flops) --> bias enable, CMFB preset, phase run,
 | DOUT | output | Bitstream, 1 for a positive input, changes after CLK falls, read on CLK rising |
 | READY | output | High once the modulator runs from reset |
 
-The circuits are hand-written SPICE under `circuits/`, one block a file. The sequencer is SystemVerilog (`rtl/`), synthesised by Yosys to the kit's standard cells, and simulated as their transistors. The benches are ngspice decks under `benches/`.
+The circuits are hand-written SPICE under `circuits/`, one block a file. The sequencer is SystemVerilog (`rtl/`), synthesised by Yosys to the kit's standard cells, and simulated as their transistors. The one exception is the density bench's mismatch-sample runs, which feed only the ones-error row over mismatch: there the sequencer's four flip-flops run as the RTL's register in XSPICE event models (`rtl/sequencer_register.spice`) beside its six gates as transistors, 257 simulated MOS instead of 385, because the flip-flops take about a quarter of a run's CPU and nothing in those runs reads their timing. Every corner run of the density bench, and power, restart and clkgen, keep the whole transistor sequencer, since the wake, sequence, leakage, power-on and PD-release rows come from its transistors. The benches are ngspice decks under `benches/`.
 
 ## Power-up
 
@@ -92,7 +92,7 @@ The drawn OTA1 with its CMFB has its own configuration, `signoff/ota1.toml`, wit
 | Folder | Contents |
 |---|---|
 | `circuits/` | one hand-written SPICE subcircuit a block |
-| `rtl/` | the sequencer's SystemVerilog, its Yosys script and the writer of its kit-cell netlist |
+| `rtl/` | the sequencer's SystemVerilog, its Yosys script, the writer of its kit-cell netlist and the XSPICE register of the density bench's sample runs |
 | `layout/` | the OTA1 layout script, its plot, the own rule checks (LU.b, wide-metal spacing) and the merge of parallel fingers in its extraction |
 | `benches/` | ngspice decks, the shared clock and pin includes, and the density and sequencer command benches |
 | `figures/` | scripts that read the decks' tables and print the figures |
