@@ -244,6 +244,81 @@ The clean-clone ``.ci/run`` of commit 5939ed3, which made that change alone, too
 
 The clean-clone ``.ci/run`` of commit f8f532c, which adds the power deck's fix (Whole circuit, below), ended in SIGNOFF PASS for both configurations after 94 minutes (``signoff/reslume.toml`` 92 minutes: its rows 88, its four faults 5), with every density figure equal to the 5939ed3 run's. Its first eight density runs took 2,812 to 2,884 CPU-s and the last six, with fewer runs beside them, 2,179 to 2,264 CPU-s. The 5939ed3 run had the fourteen trial runs beside it; its rows took 106 minutes and its faults 7. 94 minutes is under CI's 120 but over the 60-minute bar, so ``density_cpu_budget`` stays open. Judged by these runs, a 60-minute CI on this machine needs a density run of about 1,600 CPU-s with eight side by side, a little over half of the present one.
 
+A tenth attempt took the lever that the mismatch-sample runs leave open, together with a looser truncation-error ratio after READY. Co-simulation had been put aside above because ngspice lowers trtol to 1 in a deck with an XSPICE device; ngspice's ``xtrtol`` variable sets the trtol that such a deck uses instead (``set xtrtol=7`` in the control block; the log says "Override trtol to 7 for xspice 'A' devices"), which the earlier small deck had not tried. In the sample runs alone, which feed only ``ones_error_mismatch``, the density bench now writes the cells with the sequencer's four kit flip-flops ``sg13g2_dfrbpq_1`` replaced by ``rtl/sequencer_register.spice``: an ``adc_bridge`` on each input pin at half the supply, one ``d_dff`` that takes D on a rising CLK and is cleared while RESET_B is low (the RTL's ``always_ff``), and a ``dac_bridge`` that drives Q rail to rail in 100 ps, with the Liberty's pin capacitances and its CLK-to-Q and clear delays at a light load (0.20 and 0.27 ns; the XSPICE models' own 1 ns defaults set to 1 ps). The sequencer's six gates stay kit transistors, so every net that reaches an analog block keeps its transistor driver. A sample run then simulates 257 MOS instead of 385; the corner runs, power and restart keep all 385, with the transistor sequencer that their wake, sequence, leakage and power-on rows need. ``tests/test_density_bench.py`` runs the register in ngspice: cleared through a rising edge while RESET_B is low, not taken on a falling edge, taken within a nanosecond of the rising edge, and cleared without a clock edge when RESET_B falls.
+
+The settings were first measured on 40 us slices of the tt +0.5 FS sample 1 deck of the clean-clone run of f8f532c, cut by hand from its decks (``.tran 5n 40u 0 25n uic``), six side by side in two batches, with DOUT and the two integrators' output differences compared before each CLK rise in the 15 cycles after 10.2 us:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Slice
+     - CPU-s
+     - Iterations
+     - Accepted, rejected points
+     - Against the slice at the sign-off settings
+   * - Sign-off settings
+     - 157.5
+     - 46,239
+     - 10,210, 2,744
+     - (the base)
+   * - Flip-flops co-simulated, ``xtrtol=7``
+     - 114.1
+     - 46,291
+     - 10,257, 2,749
+     - no DOUT bit changed; integrator states up to 13.8 mV apart (new mismatch draws)
+   * - trtol 50 after 10 us
+     - 133.6
+     - 37,534
+     - 7,104, 1,394
+     - no bit changed; OTA2 output 0.55 mV
+   * - trtol 50 after 10 us, KLU
+     - 128.8
+     - 37,523
+     - 7,102, 1,393
+     - no bit changed; 0.55 mV
+   * - Co-simulated, ``option trtol=50`` after 10 us
+     - 112.0
+     - 46,240
+     - 10,251, 2,734
+     - the option does not reach a deck with XSPICE devices
+   * - trtol 100 after 10 us (second batch)
+     - 114.7
+     - 31,720
+     - 6,258, 1,098
+     - no bit changed; 0.70 mV
+   * - reltol 2e-4 after 10 us (second batch)
+     - 139.9
+     - 41,248
+     - 8,895, 2,221
+     - no bit changed; 0.11 mV
+   * - trtol 50 and reltol 2e-4 after 10 us (second batch)
+     - 109.4
+     - 31,290
+     - 6,250, 1,092
+     - no bit changed; 0.70 mV
+   * - trtol 50 and chgtol 1e-13 after 10 us (second batch)
+     - 94.1
+     - 24,874
+     - 5,588, 747
+     - 5 of 15 DOUT bits changed: not usable
+   * - Co-simulated, ``xtrtol=50`` after 10 us (second batch)
+     - 86.9
+     - 36,839
+     - 7,131, 1,407
+     - against the co-simulated slice: no bit changed; 0.08 mV
+
+The co-simulated flip-flops take 27 % of a sample run's CPU with the same iterations, about what their third of the simulated MOS predicts. The candidate therefore co-simulates the flip-flops in the sample runs and raises trtol to 100 after 10 us in every density run (``set xtrtol=100`` and ``option trtol=100`` after the pause, so that it reaches the co-simulated decks as well); ``set xtrtol=7`` at the deck's start is idle in a deck without XSPICE devices. The density bench again reads the pause from the deck and fails a run whose READY rises after it.
+
+The slices of the co-simulated deck used a first version of the register with the XSPICE models' default delays (1 ns in the input bridge and 1 ns on the flip-flop's output, so CLK to Q about 2.2 ns); the runs below use the register as committed. To judge trtol 100 after 10 us, the six nominal cases ran by hand, their decks rendered with the density bench's own functions from the header and cells of the clean-clone run of f8f532c (the deck with the pause), and the eight sample cases co-simulated at trtol 7 throughout as their references, 14 runs on the eight cores. Three nominal runs finished: tt -0.5 FS, ff_hot +0.5 FS and ff_hot -0.5 FS took 356,002 to 376,308 iterations (71,353 to 71,493 accepted and 10,116 to 10,917 rejected points) against 634,000 to 648,000 at the sign-off settings, 43 % fewer, and 1,451 to 1,546 CPU-s under that load. Against the nominal runs of that clean-clone run (ones counts exact, wake within 10 ns, common-mode figures within 2 mV), tt -0.5 FS held (63 ones, wake 7.80333 us, common mode within 0.24 mV) and ff_hot +0.5 FS held (192, within 0.08 mV), but ff_hot -0.5 FS moved from 63 to 64 ones (ones error 0.0039 to 0; common mode within 0.70 mV). So trtol 100 after READY is not adopted in the corner runs, and the three other nominal runs were ended unfinished: the corner runs keep ``benches/density.sp`` at the sign-off settings throughout. Like trtol 50 on Magic's netlist, which moved ss_cold +0.5 FS, it moves the count of a run that sits one decision from the next count.
+
+The eight co-simulated references took 1,797 to 1,829 CPU-s each (637,995 to 652,273 iterations, about as many as the transistor sequencer's) with 14 runs on the eight cores. They gave 191, 192, 192 and 192 ones at +0.5 FS and 63, 65, 64 and 65 at -0.5 FS for samples 1 to 4 (ones error at most 0.0039 against 0.02), wake 7.80335 to 7.80347 us (7.80334 with the transistor sequencer at tt), no sequence skip and reset errors up to 11.6 mV.
+
+trtol 100 after 10 us then ran in the eight co-simulated sample decks (``set xtrtol=100`` with the option, the bench's sample deck), eight side by side. Four of them aborted: samples 1 and 2 at -0.5 FS at 34.2 and 463.9 us, samples 3 and 4 at +0.5 FS at 140.7 and 175.8 us, each with about 1,230 iterations on its last time point and "simulation aborted" on ngspice's error output, which the density bench reads as a failed run (its log holds both outputs). The sample 2 -0.5 FS run had taken 657 CPU-s to 463.9 us, so such a run would need about 730 CPU-s, a quarter of the transistor sequencer's run at the sign-off settings; the four others were ended unfinished. The three corner decks that ran to their end at trtol 100, which hold no XSPICE device, did not stop, so the stops come with the event models at that ratio. trtol 100 is not adopted in the sample runs either.
+
+trtol 50 after 10 us in the same co-simulated sample decks (``set xtrtol=50`` with the option) ran all eight to their end, eight side by side: 474,129 to 491,788 iterations against 637,995 to 652,273 at trtol 7, and 1,081 to 1,122 CPU-s each. Against the co-simulated references every figure held: the same ones counts, the wake to the fifth digit, no sequence skip and every common-mode figure within 0.37 mV (ones counts exact, wake within 10 ns, common-mode figures within 2 mV). This is adopted: the density bench co-simulates the flip-flops in the sample runs and runs their counted cycles at trtol 50 (commit c102eef). The corner runs simulate ``benches/density.sp`` unchanged at the sign-off settings, with the transistor sequencer, so their figures are those of the f8f532c references. A sample run of the density bench now simulates 257 MOS and a corner run 385.
+
+The clean-clone ``.ci/run`` of commit c102eef ended in SIGNOFF PASS for both configurations after 65 minutes (``signoff/reslume.toml`` 63 minutes: its rows 59, its four faults 5). Its six corner density runs took 642,736 to 648,189 iterations and 2,299 to 2,355 CPU-s in 41 minutes of wall time, beside the four +0.5 FS sample runs two at a time, and gave every figure of the f8f532c runs to the last printed digit; its eight sample runs took 474,129 to 491,788 iterations and 1,040 to 1,204 CPU-s and gave every figure of the hand-run trial above. The corner runs are now the critical path: signoff starts them first, the +0.5 FS sample runs share the two other cores, and the four -0.5 FS sample runs start when the corner runs end, about 19 minutes more, before the 5 minutes of faults. With the work of this run (six runs of 2,300 CPU-s, eight of 1,150 and about 3,000 CPU-s of other benches) spread evenly over the eight cores, the rows would still take about 54 minutes and the whole run about 61, so a CI under 60 minutes needs the corner runs themselves cheaper, or another lever for all runs. The budget row stays open with 2,299 CPU-s a corner run and 1,040 a sample run.
+
 The power-down current at ff_hot is 128.9 nA (power bench, both OTAs extracted), against 200 nA: 117.4 nA from VDD and 11.4 nA from the references. The first circuit drew 148.5 nA. The active power at tt is 48.3 uW, of which the preset replicas of the two OTAs take about 3.6 uW.
 
 Whole circuit
@@ -260,6 +335,12 @@ Whole-circuit runs stopped at clock edges
 
 Power run stopped with the merged OTA extraction
    With OTA1's extraction merged finger by finger (commit 5939ed3), the power bench at ss_cold stopped at 2.953 us, where the bench clock's first period ends and its PWL repeats, with ``timestep too small`` at vrefp. Its deck allowed 100 ns steps, the density and restart decks 25 ns, with which the density runs had stopped less often. The power deck now allows 25 ns as well. Run by hand from that CI's decks (the merged netlist, three side by side, 630 to 643 CPU-s each), ss_cold ran to its end with 33.90 uW active and 15.76 nA in power-down, and tt and ff_hot gave 48.3222 and 69.8756 uW and 20.857 and 128.759 nA, against 48.3225 and 69.8758 uW and 20.849 and 128.751 nA with 100 ns steps.
+
+Co-simulated register two nanoseconds late
+   The first XSPICE register of the sample runs gave Q 2.25 ns after the CLK edge, where the kit flip-flop takes 0.2 ns: the ``adc_bridge`` delays its output by 1 ns unless told otherwise, and ``d_dff`` adds a 1 ns output delay to its ``clk_delay``. The register's test in ``tests/test_density_bench.py`` caught it (Q still low 1.5 ns after the edge). Both defaults are now 1 ps, so CLK to Q is the Liberty's 0.2 ns and clear to Q its 0.27 ns, and the co-simulated wake at tt is 7.8034 us against 7.8033 us with the transistor sequencer. The reference runs that had started with the slow register were ended after three minutes and run again.
+
+Co-simulated sample runs aborted at trtol 100
+   With the flip-flops as XSPICE event models and trtol raised to 100 after READY, four of the eight sample runs aborted between 34 and 464 us, each after about 1,230 iterations on one time point, with "simulation aborted" on ngspice's error output only. The same ratio ran three corner decks without XSPICE devices to their end. The sample runs now raise trtol to 50 after READY, where all eight reached their end with every figure of trtol 7. The density bench writes ngspice's error output into the same log as its output, where it looks for "aborted".
 
 OTA2 virtual ground climbed
    In the first circuit the OTA2 virtual-ground common mode climbed to 0.44 V at tt over the 256 cycles. The OTA outputs sat at 0.36 to 0.46 V in reset, where the second stage was diode-connected, so Ci2 stored a common-mode error, and in phi1 only the Cd2 unit that moved pulled it back, since the resting unit and Cs2's shorted bottom plates floated. Each Cd2 unit now sits on a reference in both phases, and the outputs are held at 0.55 V in reset (see the OTA section). The highest OTA2 virtual-ground common mode at the phase ends over the 256 cycles is now 0.313 V at tt with the schematic OTA.

@@ -175,7 +175,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - RV-21
      - A tolerance accepted on the nominal runs alone would also drive the sample runs unseen.
      - serious
-     - A setting is adopted only when every run that uses it holds against the old settings: all 14 density runs, and power, restart and clkgen where the setting reaches them. None has held yet, so every deck keeps the sign-off settings.
+     - A setting is adopted only when every run that uses it holds against the old settings: all 14 density runs, and power, restart and clkgen where the setting reaches them. The one setting adopted so far, trtol 50 after READY, reaches only the eight co-simulated sample runs, and all eight held against their co-simulated references at trtol 7; in the corner runs trtol 50 (Magic's OTA netlist) and trtol 100 (the merged one) each moved a count, so the corner runs, power, restart and clkgen keep the sign-off settings.
      - Attempt record and the comparison of the density runs in the design notes (Simulation budgets)
    * - RV-22
      - One PD waveform cannot serve the four decks that share the clock.
