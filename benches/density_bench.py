@@ -283,17 +283,12 @@ def main(argv=None):
 
     workdir = os.path.join(args.workdir, "transistors")
     registers = 0
-    if sample:
-        os.makedirs(workdir, exist_ok=True)
-        cells = os.path.join(workdir, "cells_cosim.spice")
-        try:
-            registers = cosimulated_cells(netlist, cells)
-        except (DensityError, OSError) as error:
-            print(f"density failed: {error}", file=sys.stderr)
-            return 1
-    else:
-        cells = netlist
+    cells = netlist
     try:
+        if sample:
+            os.makedirs(workdir, exist_ok=True)
+            cells = os.path.join(workdir, "cells_cosim.spice")
+            registers = cosimulated_cells(netlist, cells)
         process, log = start_transistors(header, cells, args.input_fs, workdir, sample)
     except (DensityError, OSError) as error:
         print(f"density failed: {error}", file=sys.stderr)
