@@ -319,6 +319,8 @@ trtol 50 after 10 us in the same co-simulated sample decks (``set xtrtol=50`` wi
 
 The clean-clone ``.ci/run`` of commit c102eef ended in SIGNOFF PASS for both configurations after 65 minutes (``signoff/reslume.toml`` 63 minutes: its rows 59, its four faults 5). Its six corner density runs took 642,736 to 648,189 iterations and 2,299 to 2,355 CPU-s in 41 minutes of wall time, beside the four +0.5 FS sample runs two at a time, and gave every figure of the f8f532c runs to the last printed digit; its eight sample runs took 474,129 to 491,788 iterations and 1,040 to 1,204 CPU-s and gave every figure of the hand-run trial above. The corner runs are now the critical path: signoff starts them first, the +0.5 FS sample runs share the two other cores, and the four -0.5 FS sample runs start when the corner runs end, about 19 minutes more, before the 5 minutes of faults. With the work of this run (six runs of 2,300 CPU-s, eight of 1,150 and about 3,000 CPU-s of other benches) spread evenly over the eight cores, the rows would still take about 54 minutes and the whole run about 61, so a CI under 60 minutes needs the corner runs themselves cheaper, or another lever for all runs. The budget row stays open with 2,299 CPU-s a corner run and 1,040 a sample run.
 
+The clean-clone ``.ci/run`` of commit 19604f3, whose one code change merges two identical error paths in the density bench's ``main``, ended in SIGNOFF PASS for both configurations after 64 minutes (``signoff/reslume.toml`` 62 minutes: its rows 58, its four faults 4), and every density figure of its 14 runs equals that of the c102eef run.
+
 The power-down current at ff_hot is 128.9 nA (power bench, both OTAs extracted), against 200 nA: 117.4 nA from VDD and 11.4 nA from the references. The first circuit drew 148.5 nA. The active power at tt is 48.3 uW, of which the preset replicas of the two OTAs take about 3.6 uW.
 
 Whole circuit
