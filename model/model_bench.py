@@ -19,10 +19,12 @@ def main(argv=None):
         return 1
 
     try:
-        values = model_parameters.measure(header, netlist, os.path.join(args.workdir, "blocks"))
+        # three decks at a time: the comparator's beside the two loop decks, then the rest
+        values = model_parameters.measure(header, netlist, os.path.join(args.workdir, "blocks"), workers=3)
         path = os.path.join(args.workdir, "model_params.txt")
         model_parameters.write_parameters(path, values, os.environ.get("SIGNOFF_CORNER", "unnamed"))
-        figures = model_run.sndr_sweep(path, os.path.join(args.workdir, "model"), seed=1)
+        # five tones at a time: the ten coarse levels in two rounds, the four fine ones in one
+        figures = model_run.sndr_sweep(path, os.path.join(args.workdir, "model"), seed=1, processes=5)
     except (model_run.ModelError, model_parameters.MeasurementError, OSError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1

@@ -424,8 +424,9 @@ def measure(header, netlist, workdir, workers=2):
         sizes = cap_sizes(handle.read())
     os.makedirs(workdir, exist_ok=True)
 
-    decks = {bench: () for bench in ["model_ota1_loop.sp", "model_ota2_loop.sp", "model_ota1_step.sp",
-                                     "model_ota2_step.sp", "model_comparator.sp", "model_ota1_noise.sp",
+    # longest first: the comparator's 250 us ramp takes about as long as all the others together
+    decks = {bench: () for bench in ["model_comparator.sp", "model_ota1_loop.sp", "model_ota2_loop.sp",
+                                     "model_ota1_step.sp", "model_ota2_step.sp", "model_ota1_noise.sp",
                                      "model_ota2_noise.sp", "model_comparator_noise.sp", "model_rsil_noise.sp"]}
     decks["model_caps.sp"] = tuple(cap_parameters(sizes))
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
