@@ -321,6 +321,52 @@ The clean-clone ``.ci/run`` of commit c102eef ended in SIGNOFF PASS for both con
 
 The clean-clone ``.ci/run`` of commit 19604f3, whose one code change merges two identical error paths in the density bench's ``main``, ended in SIGNOFF PASS for both configurations after 64 minutes (``signoff/reslume.toml`` 62 minutes: its rows 58, its four faults 4), and every density figure of its 14 runs equals that of the c102eef run.
 
+An eleventh attempt put a looser truncation-error ratio or reltol after READY into the six corner runs, which the sample runs' co-simulation does not reach, on the merged netlist, where only trtol 100 had been tried. Each candidate deck was rendered with the density bench's own functions from the header and cells of the clean-clone run of 19604f3, with the bench's pause at 10 us and the option lines after it, and judged against that run's corner figures (equal to the f8f532c references; 642,736 to 648,189 iterations) by the adoption rule: ones counts exact, wake within 10 ns, common-mode figures within 2 mV, no solver stop. Iterations are the whole run's. The runs went in four batches of 8 to 16 runs on the eight cores, so their CPU-s (1,300 to 2,070 each) compare only within a batch. trtol 50, with and without reltol 2e-4, ran on all six; trtol 12, 20 and 30 and reltol 2e-4 ran first on the two runs that those had moved, ss_cold +0.5 FS and ff_hot -0.5 FS, and the three that held both went on to the other four, beside trtol 20 with reltol 2e-4 on all six.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting after 10 us
+     - Runs
+     - Iterations
+     - What moved
+   * - trtol 12
+     - all six
+     - 570,531 to 579,743
+     - tt -0.5 FS from 63 to 64 ones, with every common-mode figure within 0.011 mV
+   * - trtol 20
+     - all six
+     - 509,992 to 542,928
+     - tt -0.5 FS from 63 to 64 ones, ff_hot +0.5 FS from 192 to 191
+   * - reltol 2e-4
+     - all six
+     - 533,789 to 555,442
+     - ff_hot +0.5 FS from 192 to 191 ones
+   * - trtol 20, reltol 2e-4
+     - all six
+     - 461,395 to 519,496
+     - ss_cold +0.5 FS from 191 to 192 ones
+   * - trtol 30
+     - ss_cold +0.5 and ff_hot -0.5 FS
+     - 485,565 and 528,593
+     - ss_cold +0.5 FS from 191 to 192 ones
+   * - trtol 50
+     - all six
+     - 450,213 to 488,104 in the four that ran to their end
+     - ss_cold -0.5 FS stopped at 380.9 us and ff_hot +0.5 FS at 484.4 us (timestep too small at vrefp); ss_cold +0.5 FS from 191 to 192 ones
+   * - trtol 50, reltol 2e-4
+     - all six
+     - 350,749 to 388,499
+     - ss_cold +0.5 FS from 191 to 192 ones, ff_hot -0.5 FS from 63 to 64
+
+Every one of the seven settings moved at least one of the six counts, and four of the six runs moved under one setting or another. The wake never moved by more than 0.01 ns and no common-mode figure by more than 0.8 mV; every moved count stayed within its row (ones error 0 or 0.0039 against 0.01 at tt and 0.02 at the corners). A count decides on the last of 256 cycles, and trtol 12, the smallest change, moved tt -0.5 FS while its integrator states stayed within 11 uV of the reference, so the corner runs' counts follow any change of the solver's step sequence, and a looser setting cannot hold them except by chance. The corner runs therefore keep ``benches/density.sp`` at the sign-off settings throughout.
+
+The sample runs were tried once more with reltol 2e-4 beside their trtol 50 after 10 us (the bench's co-simulated sample deck with the option after its own, eight side by side): sample 3 at +0.5 FS stopped at 334.0 us with timestep too small, so the setting is not adopted and the other seven were ended unfinished.
+
+Two changes shorten the run without changing a deck. The model bench ran its ten block decks two at a time in a fixed order, with the comparator's 250 us ramp, the longest, fifth, and its fourteen model tones two at a time; in the clean-clone run of 19604f3 a model bench took 147 to 179 s and the Cs1 fault, which runs it at the three corners two at a time, 262 s, the last of the four faults to end. The bench now starts the comparator's deck first, runs three decks at a time and five tones at a time (commit dcd48fe). The decks, netlists and seeds are the same, and ``signoff sim signoff/reslume.toml model --corner tt`` of that commit printed every figure of the 19604f3 run's model bench at tt to the last digit. ``.ci/run`` also runs ``make test`` beside the sign-off configurations instead of before them, and fails when the tests fail (commit d526ab9); in the 19604f3 run the tests took 77 s before the first configuration started.
+
+The clean-clone ``.ci/run`` of commit d526ab9, which holds both changes and no deck change, ended in SIGNOFF PASS for both configurations after 60 min 49 s (``signoff/ota1.toml`` 19 s, ``signoff/reslume.toml`` 60 min 22 s: its rows 57, its four faults 3), with the tests passing beside them in 130 s. Its six corner density runs took the same iterations as the c102eef run's (642,736 to 648,189) and 2,221 to 2,260 CPU-s, in 40 minutes of wall time; its eight sample runs took the same 474,129 to 491,788 iterations and 1,012 to 1,171 CPU-s, and every density figure of its 14 runs, and every model figure, equals that of the c102eef run. The model bench took 102 to 129 s a corner, and the faults ended with the Cs1 fault at 182 s, against 262 s. The run is 49 s over the 60-minute bar, so ``density_cpu_budget`` stays open: the corner runs, at the sign-off settings that no looser setting could replace above, take 40 minutes, and the four -0.5 FS sample runs that start when they end take 18 more.
+
 The power-down current at ff_hot is 128.9 nA (power bench, both OTAs extracted), against 200 nA: 117.4 nA from VDD and 11.4 nA from the references. The first circuit drew 148.5 nA. The active power at tt is 48.3 uW, of which the preset replicas of the two OTAs take about 3.6 uW.
 
 Whole circuit

@@ -130,7 +130,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - RV-12
      - CI took 90 to 115 minutes on eight cores, with 530 accepted and 21 % rejected points a cycle, 82 % of them just after the CLK edges, device evaluation at 85 % of the time, and six whole-circuit cases simulated twice.
      - serious
-     - The density bench runs the model beside the transistors in its nominal runs, so each case is simulated once, the short configurations run side by side before the whole circuit, and OTA1's extraction runs with its parallel fingers merged (485 simulated MOS to 385, about a third less CPU a density run; the clean-clone CI of f8f532c took 94 minutes). No cheaper transient is adopted yet: KLU with reltol 1e-3, and reltol 1e-3 with trtol 20 after READY, stopped runs; trtol 50 after READY (a quarter fewer iterations) moved the ss_cold +0.5 FS ones count by one.
+     - The density bench runs the model beside the transistors in its nominal runs, so each case is simulated once; the short configurations run side by side before the whole circuit and the tests beside both; OTA1's extraction runs with its parallel fingers merged (485 simulated MOS to 385, about a third less CPU a density run); the mismatch-sample runs co-simulate the sequencer's flip-flops (257 MOS) and run their counted cycles at trtol 50; the model bench runs three decks and five tones at a time. The corner runs keep the sign-off settings, since every looser setting tried in them moved a count or stopped a run (RV-21). The clean-clone CI of d526ab9 took 60 min 49 s, over the 60-minute bar.
      - Clean-clone CI time in the README; attempts with their CPU time in the design notes; pending row ``density_cpu_budget`` while it misses
    * - RV-13
      - The circuit faults patch schematics, which a drawn int1 or clock generator would no longer simulate, so they would be reported as not caught.
@@ -175,7 +175,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - RV-21
      - A tolerance accepted on the nominal runs alone would also drive the sample runs unseen.
      - serious
-     - A setting is adopted only when every run that uses it holds against the old settings: all 14 density runs, and power, restart and clkgen where the setting reaches them. The one setting adopted so far, trtol 50 after READY, reaches only the eight co-simulated sample runs, and all eight held against their co-simulated references at trtol 7; in the corner runs trtol 50 (Magic's OTA netlist) and trtol 100 (the merged one) each moved a count, so the corner runs, power, restart and clkgen keep the sign-off settings.
+     - A setting is adopted only when every run that uses it holds against the old settings: all 14 density runs, and power, restart and clkgen where the setting reaches them. The one setting adopted so far, trtol 50 after READY, reaches only the eight co-simulated sample runs, and all eight held against their co-simulated references at trtol 7; in the corner runs trtol 50 (Magic's OTA netlist) and, on the merged one, each of eight looser settings after READY (trtol 12, 20, 30, 50 and 100, reltol 2e-4, and trtol 20 and 50 each with reltol 2e-4) moved at least one count or stopped a run, so the corner runs, power, restart and clkgen keep the sign-off settings.
      - Attempt record and the comparison of the density runs in the design notes (Simulation budgets)
    * - RV-22
      - One PD waveform cannot serve the four decks that share the clock.

@@ -141,6 +141,6 @@ Draw OTA1 and plot it (`doc/reslume_ota_layout.png`):
 make layout layout-plot
 ```
 
-`.ci/run` builds everything, runs the tests, then runs `signoff run` on the short configurations side by side and on `signoff/reslume.toml` with every core, and prints the wall time of each configuration and of the whole run.
+`.ci/run` builds everything, starts the tests, runs `signoff run` on the short configurations side by side and then on `signoff/reslume.toml` with every core while the tests run beside them, prints the tests' output and fails if they failed, and prints the wall time of each configuration and of the whole run.
 
-The last clean-clone run, of commit c102eef (empty HOME, eight cores), ended in SIGNOFF PASS for both configurations after 65 minutes: `signoff/ota1.toml` in 18 s and `signoff/reslume.toml` in 63 minutes, its rows 59 and its four faults 5. The six corner runs of the density bench simulate its deck at the sign-off settings with the whole transistor sequencer, 385 MOS, and took 2,299 to 2,355 CPU-s each; the eight mismatch-sample runs co-simulate the flip-flops, 257 MOS, with their counted cycles at trtol 50, and took 1,040 to 1,204 CPU-s. Every density figure of the corner runs equals that of the run of f8f532c (94 minutes). 65 minutes is over the 60-minute bar, so the sign-off time stays open and `density_cpu_budget` stays in `signoff/pending` (`doc/design_notes.rst`, Simulation budgets). A second clean-clone run, of commit 19604f3, which merges two identical error paths of the density bench, also ended in SIGNOFF PASS, after 64 minutes (`signoff/reslume.toml` 62 minutes), with every density figure equal to the c102eef run's. The commits after 19604f3 change the docs.
+The last clean-clone run, of commit d526ab9 (empty HOME, eight cores), ended in SIGNOFF PASS for both configurations after 60 min 49 s: `signoff/ota1.toml` in 19 s and `signoff/reslume.toml` in 60 min 22 s, its rows 57 minutes and its four faults 3, with the tests passing beside them. The six corner runs of the density bench simulate its deck at the sign-off settings with the whole transistor sequencer, 385 MOS, and took 2,221 to 2,260 CPU-s each; the eight mismatch-sample runs co-simulate the flip-flops, 257 MOS, with their counted cycles at trtol 50, and took 1,012 to 1,171 CPU-s. Every density and model figure equals that of the run of c102eef (65 minutes), whose tables are above; d526ab9 only runs the model bench's decks and tones more at a time and the tests beside the sign-off. 60 min 49 s is over the 60-minute bar, so the sign-off time stays open and `density_cpu_budget` stays in `signoff/pending`: every looser solver setting tried in the corner runs moved a ones count (`doc/design_notes.rst`, Simulation budgets). The commits after d526ab9 change the docs and `signoff/pending`.
