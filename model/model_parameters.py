@@ -424,7 +424,7 @@ def measure(header, netlist, workdir, workers=2):
         sizes = cap_sizes(handle.read())
     os.makedirs(workdir, exist_ok=True)
 
-    # longest first: the comparator's 250 us ramp takes about as long as all the others together
+    # longest first: the comparator's 250 us ramp takes about twice as long as any other deck
     decks = {bench: () for bench in ["model_comparator.sp", "model_ota1_loop.sp", "model_ota2_loop.sp",
                                      "model_ota1_step.sp", "model_ota2_step.sp", "model_ota1_noise.sp",
                                      "model_ota2_noise.sp", "model_comparator_noise.sp", "model_rsil_noise.sp"]}
