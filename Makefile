@@ -101,3 +101,5 @@ datasheet-tables:
 		doc/datasheet_ota1_rows.rst --run "$(RUN_NAME)"
 	python3 doc/datasheet_table.py signoff/reslume.toml $(RUN)/reslume/spec/values.csv \
 		README.md --markdown --run "$(RUN_NAME)"
+	python3 doc/datasheet_table.py signoff/reslume.toml $(RUN)/reslume/spec/values.csv \
+		doc/datasheet_transfer.rst --transfer --run "$(RUN_NAME)"

@@ -9,12 +9,21 @@ A mismatch-sample run feeds only the ones-error row over mismatch. There the
 sequencer's four kit flip-flops run as the RTL's register in XSPICE event models
 (rtl/sequencer_register.spice) beside the transistors; every gate of the
 sequencer stays a kit transistor cell, so the nets that reach analog blocks keep
-their drivers. The sample run's deck also keeps trtol at ngspice's default of 7
-through the power-up (a deck with XSPICE devices would otherwise run at 1), and
-pauses 1.2 us after READY to run its 256 counted cycles at trtol 50. The corner
-runs simulate benches/density.sp as it is, at the sign-off settings throughout,
-with the whole transistor sequencer that their wake time, sequence and
-common-mode figures come from.
+their drivers. The corner runs keep the whole transistor sequencer, which their
+wake time, sequence and common-mode figures come from.
+
+Every run simulates the power-up, reset release and READY (8.8 us) at the
+sign-off settings, then pauses at 10 us and runs its 256 counted cycles at a
+looser truncation-error ratio: trtol 100 in a corner run, 50 in a sample run.
+Each setting was adopted on the decisions and the charge against the same runs
+at the sign-off settings (doc/design_notes.rst, Simulation budgets). A run that
+stops after the pause (timestep too small, or aborted) is run again whole at
+the sign-off settings, and the bench says so; a run that fails in any other way
+fails the bench.
+
+Every run writes into its folder the decision table (both integrators'
+differential outputs at each counted decision, figures/density_figures.py) and
+its printed figures, which figures/compare_density.py reads.
 """
 
 import argparse
@@ -24,7 +33,7 @@ import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from figures.density_figures import COLUMNS, CYCLES, density_figures
+from figures.density_figures import COLUMNS, CYCLES, decision_table, density_figures, residue_figures, write_decisions
 from figures.waveforms import WaveformError, first_crossing, read_table
 from model import model_parameters, model_run
 from model.icarus import CHIP_SOURCES, ROOT, IcarusError, compile_bench, figure, run_bench
@@ -41,23 +50,35 @@ STATISTICS = {"iterations": "Total iterations", "accepted_points": "Accepted tim
               "rejected_points": "Rejected timepoints"}
 # ngspice ends a stopped transient with exit status 0
 STOPS = ("error", "timestep too small", "aborted")
+# the lines of a solver stop, which alone allow a rerun at the sign-off settings
+SOLVER_STOPS = ("timestep too small", "simulation(s) aborted", "simulation aborted")
 # the deck pauses here and resumes at its looser tolerance
 TOLERANCE_CHANGE = re.compile(r"^stop\s+when\s+time\s*>\s*(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
-# A sample run's control lines. ngspice lowers trtol to 1 in a deck with XSPICE
-# devices; xtrtol sets the trtol such a deck uses. The power-up, reset release
-# and READY (8.8 us) run at the header's settings with trtol 7, where the
-# flip-flops and the PD release need them; the counted cycles from 10 us at
-# trtol 50 and the same reltol 1e-4: a quarter fewer iterations, and every
-# figure of the eight sample runs held against trtol 7 throughout. trtol 100
-# aborted four of them. A corner run keeps trtol 7 throughout, since a looser
-# ratio after READY moved the count of one corner run (trtol 50 on Magic's OTA
-# netlist, trtol 100 on the merged one); doc/design_notes.rst, Simulation budgets.
+# The control lines of each run. The power-up, reset release and READY (8.8 us)
+# run at the header's settings with trtol 7, where the flip-flops and the PD
+# release need them, and the counted cycles from 10 us at a looser ratio and
+# the same reltol 1e-4. ngspice lowers trtol to 1 in a deck with XSPICE
+# devices; xtrtol sets the trtol such a deck uses.
+# A corner run: trtol 100 after READY, about 43 % fewer iterations; its six
+# runs held the decisions and the charge against trtol 7 throughout.
+CORNER_START = []
+CORNER_RUN = ["stop when time > 10u", "run", "delete all", "option trtol=100", "resume"]
+# A sample run: trtol 50 after READY, a quarter fewer iterations; every figure of
+# the eight sample runs held against trtol 7 throughout, and trtol 100 aborted four.
 SAMPLE_START = ["set xtrtol=7"]
 SAMPLE_RUN = ["stop when time > 10u", "run", "delete all", "set xtrtol=50", "option trtol=50", "resume"]
 
 
 class DensityError(Exception):
     pass
+
+
+class SolverStop(DensityError):
+    """A run that the solver stopped after the tolerance change, and nothing else; cpu_s is what it cost."""
+
+    def __init__(self, message, cpu_s):
+        super().__init__(message)
+        self.cpu_s = cpu_s
 
 
 def transistor_deck(header, netlist, input_fs, density_deck):
@@ -210,43 +231,92 @@ def wait_for(process):
     return process.returncode, usage.ru_utime + usage.ru_stime
 
 
-def sample_deck(text):
-    """The deck of a mismatch-sample run: xtrtol set after num_threads, and its one run paused after READY."""
+def control_deck(text, start, run):
+    """The deck with the start lines after 'set num_threads=1' and its one 'run' line replaced by run."""
     lines = text.splitlines()
     threads = [index for index, line in enumerate(lines) if line.strip().lower() == "set num_threads=1"]
     runs = [index for index, line in enumerate(lines) if line.strip().lower() == "run"]
     if len(threads) != 1 or len(runs) != 1 or runs[0] < threads[0]:
         raise DensityError(f"the deck has {len(threads)} 'set num_threads=1' and {len(runs)} 'run' lines "
                            "in that order, expected one of each")
-    lines[runs[0]:runs[0] + 1] = SAMPLE_RUN
-    lines[threads[0] + 1:threads[0] + 1] = SAMPLE_START
+    lines[runs[0]:runs[0] + 1] = run
+    lines[threads[0] + 1:threads[0] + 1] = start
     return "\n".join(lines) + "\n"
 
 
-def start_transistors(header, netlist, input_fs, workdir, sample=False):
+def sample_deck(text):
+    """The deck of a mismatch-sample run: xtrtol set after num_threads, and its one run paused after READY."""
+    return control_deck(text, SAMPLE_START, SAMPLE_RUN)
+
+
+def corner_deck(text):
+    """The deck of a corner run: its one run paused after READY."""
+    return control_deck(text, CORNER_START, CORNER_RUN)
+
+
+def signoff_deck(text, sample):
+    """The deck at the sign-off settings throughout, for the rerun of a stopped run."""
+    return control_deck(text, SAMPLE_START, ["run"]) if sample else control_deck(text, [], ["run"])
+
+
+def start_transistors(header, netlist, input_fs, workdir, sample=False, loose=True):
     os.makedirs(workdir, exist_ok=True)
     deck = os.path.join(workdir, "density.sp")
     text = transistor_deck(header, netlist, input_fs, DENSITY_DECK)
+    if loose:
+        text = sample_deck(text) if sample else corner_deck(text)
+    else:
+        text = signoff_deck(text, sample)
     with open(deck, "w") as handle:
-        handle.write(sample_deck(text) if sample else text)
+        handle.write(text)
     log = open(os.path.join(workdir, "run.log"), "w")
     return subprocess.Popen(["ngspice", "-b", deck], cwd=workdir, stdout=log, stderr=subprocess.STDOUT), log
 
 
+def solver_stop(status, errors, workdir, cpu):
+    """A SolverStop when the run ended with status 0 and only a solver stop's lines, after its tolerance change."""
+    if status != 0 or not errors or not all(any(mark in error.lower() for mark in SOLVER_STOPS) for error in errors):
+        return None
+    with open(os.path.join(workdir, "density.sp")) as handle:
+        change = tolerance_change(handle.read())
+    try:
+        time = read_table(os.path.join(workdir, "density.txt"), ["time"])["time"]
+    except WaveformError as error:
+        raise DensityError(f"the stopped run's table: {error}") from None
+    if time[-1] <= change:
+        return None
+    return SolverStop(f"the run stopped at {time[-1] * 1e6:.3f} us: {errors[0]}", cpu)
+
+
 def transistor_density(process, log, workdir, vdd, input_fs, paused=False):
+    """Figures, solver statistics and decision table of a finished run.
+
+    A paused run that the solver stopped after its tolerance change raises
+    SolverStop; any other failure DensityError.
+    """
     status, cpu = wait_for(process)
     log.close()
     with open(log.name) as handle:
         text = handle.read()
     errors = ngspice_errors(text)
     if status != 0 or errors:
+        stop = solver_stop(status, errors, workdir, cpu) if paused else None
+        if stop is not None:
+            raise stop
         raise DensityError(f"ngspice failed ({status}): {'; '.join(errors[:3])}")
     table = read_table(os.path.join(workdir, "density.txt"), COLUMNS)
     if paused:
         with open(os.path.join(workdir, "density.sp")) as handle:
             ready_before_change(table, vdd, tolerance_change(handle.read()))
     figures = density_figures(table, vdd, input_fs)
-    return figures, {**solver_statistics(text), "cpu_s": cpu}
+    rows = decision_table(table, vdd)
+    figures.update(residue_figures(rows, input_fs))
+    return figures, {**solver_statistics(text), "cpu_s": cpu}, rows
+
+
+def write_figures(path, figures):
+    with open(path, "w") as handle:
+        handle.writelines(f"{name} = {value!r}\n" for name, value in figures.items())
 
 
 def model_density(params, workdir, input_fs, cycles=CYCLES):
@@ -293,10 +363,22 @@ def main(argv=None):
     except (DensityError, OSError) as error:
         print(f"density failed: {error}", file=sys.stderr)
         return 1
+    rerun = 0
     try:
         devices = simulated_mos(os.path.join(workdir, "density.sp"))
         model = None if sample else model_beside(header, netlist, args.workdir, args.input_fs)
-        transistors, statistics = transistor_density(process, log, workdir, vdd, args.input_fs, paused=sample)
+        try:
+            transistors, statistics, rows = transistor_density(process, log, workdir, vdd, args.input_fs, paused=True)
+        except SolverStop as stop:
+            # the stop costs time, not the verdict: the same run again at the sign-off settings
+            print(f"density: {stop}; running it again at the sign-off settings", file=sys.stderr)
+            rerun = 1
+            workdir = os.path.join(args.workdir, "transistors_signoff")
+            process, log = start_transistors(header, cells, args.input_fs, workdir, sample, loose=False)
+            transistors, statistics, rows = transistor_density(process, log, workdir, vdd, args.input_fs)
+            statistics["cpu_s"] += stop.cpu_s
+        write_decisions(os.path.join(args.workdir, "decisions.txt"), rows)
+        write_figures(os.path.join(args.workdir, "figures.txt"), transistors)
     except (DensityError, IcarusError, WaveformError, model_run.ModelError, model_parameters.MeasurementError,
             OSError) as error:
         process.kill()
@@ -307,6 +389,7 @@ def main(argv=None):
         print(f"{name} = {value:.6g}")
     print(f"simulated_mos = {devices}")
     print(f"cosimulated_flip_flops = {registers}")
+    print(f"rerun_at_signoff_settings = {rerun}")
     for name, value in statistics.items():
         print(f"transistor_{name} = {value:.6g}")
     if model is not None:

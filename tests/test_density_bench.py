@@ -12,6 +12,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import density_bench
 from density_bench import (REGISTER, REGISTER_MODEL, DensityError, cosimulated_cells, main, model_density,
                            simulated_mos, solver_statistics, tolerance_change, transistor_deck, transistor_density)
+from figures.density_figures import DECISION_COLUMNS
 from test_figures import READY_AT, VDD, density_table
 
 CASES = os.path.join(ROOT, "tests", "cases")
@@ -65,17 +66,20 @@ def test_deck_behind_header_and_netlist(tmp_path):
 @pytest.mark.parametrize("paused", [False, True])
 def test_transistor_density_of_a_finished_run(tmp_path, paused):
     process, log = finished_run(tmp_path, 0, STATISTICS + "ngspice-45 done\n", [1, 1, 1, 0] * 64)
-    figures, statistics = transistor_density(process, log, str(tmp_path), VDD, 0.5, paused=paused)
+    figures, statistics, rows = transistor_density(process, log, str(tmp_path), VDD, 0.5, paused=paused)
     assert figures["ones_density"] == pytest.approx(0.75)
+    # the synthetic first integrator moves 0.375 V less 0.5 V a one: 192 whatever the bits
+    assert figures["residue_count"] == pytest.approx(192.0, abs=1e-6)
+    assert len(rows["decision"]) == 256
     assert statistics == {"iterations": 46432, "accepted_points": 15879, "rejected_points": 4394,
                           "cpu_s": 1234.0}
 
 
-def test_corner_run_needs_no_pause(tmp_path):
-    # a corner run simulates the plain deck, whose one run has no pause
+def test_rerun_needs_no_pause(tmp_path):
+    # the rerun of a stopped run simulates the deck at the sign-off settings, whose one run has no pause
     process, log = finished_run(tmp_path, 0, STATISTICS + "ngspice-45 done\n", [1, 1, 1, 0] * 64)
     (tmp_path / "density.sp").write_text("Title\n.tran 5n 517u 0 25n uic\n.control\nrun\n.endc\n.end\n")
-    figures, _ = transistor_density(process, log, str(tmp_path), VDD, 0.5)
+    figures, _, _ = transistor_density(process, log, str(tmp_path), VDD, 0.5)
     assert figures["ones_density"] == pytest.approx(0.75)
 
 
@@ -118,6 +122,42 @@ def test_failed_transistor_run_raises(tmp_path, status, log_text):
     process, log = finished_run(tmp_path, status, log_text, [1, 0] * 128)
     with pytest.raises(DensityError):
         transistor_density(process, log, str(tmp_path), VDD, 0.0)
+
+
+STOP = ('doAnalyses: TRAN:  Timestep too small; time = 0.000484400, timestep = 1.25e-19: trouble with node "vrefp"\n'
+        "run simulation(s) aborted\n")
+
+
+@pytest.mark.parametrize("log_text", [STOP + STATISTICS, "simulation aborted\n" + STATISTICS])
+def test_solver_stop_after_the_change_is_told_apart(tmp_path, log_text):
+    process, log = finished_run(tmp_path, 0, log_text, [1, 0] * 128)
+    with pytest.raises(density_bench.SolverStop, match="stopped at") as stop:
+        transistor_density(process, log, str(tmp_path), VDD, 0.0, paused=True)
+    assert stop.value.cpu_s == 1234.0
+
+
+@pytest.mark.parametrize("status, log_text, change_s, paused", [
+    # another error beside the stop
+    (0, STOP + "Error: no such vector v(xdut.o9p)\n" + STATISTICS, READY_AT + 0.1e-6, True),
+    # a failed status
+    (1, STOP + STATISTICS, READY_AT + 0.1e-6, True),
+    # a stop before the tolerance change, at the sign-off settings already
+    (0, STOP + STATISTICS, 600e-6, True),
+    # a stop of a run at the sign-off settings
+    (0, STOP + STATISTICS, READY_AT + 0.1e-6, False)])
+def test_other_failures_are_no_solver_stop(tmp_path, status, log_text, change_s, paused):
+    process, log = finished_run(tmp_path, status, log_text, [1, 0] * 128, change_s=change_s)
+    with pytest.raises(DensityError) as failure:
+        transistor_density(process, log, str(tmp_path), VDD, 0.0, paused=paused)
+    assert not isinstance(failure.value, density_bench.SolverStop)
+
+
+def test_corner_deck_pauses_at_trtol_100():
+    lines = density_bench.corner_deck("Title\n" + PLAIN_CONTROL).splitlines()
+    assert lines == ["Title", ".tran 5n 517u 0 25n uic", ".control", "set num_threads=1", "save v(dout)",
+                     "stop when time > 10u", "run", "delete all", "option trtol=100", "resume",
+                     "wrdata d.txt v(dout)", "quit", ".endc"]
+    assert tolerance_change("\n".join(lines)) == pytest.approx(10e-6)
 
 
 @pytest.mark.parametrize("text, expected", [
@@ -219,23 +259,35 @@ def test_model_density_follows_the_input(tmp_path, input_fs, expected):
     assert ready_us == pytest.approx(1.0 + 4 * 1.953125, abs=0.001)
 
 
-def run_main(monkeypatch, tmp_path, seed, capsys, netlist=os.path.join(CASES, "cosim_cells.spice")):
-    """main with the simulations replaced: the transistors give 0.75, the model 0.7421875."""
+ROWS = {"decision": [0, 1, 2, 3], "time_s": [1e-6, 3e-6, 5e-6, 7e-6], "dout": [1, 1, 1, 0],
+        "int1_v": [0.0, -0.125, -0.25, -0.375], "int1_end_v": [-0.125, -0.25, -0.375, 0.0], "int2_v": [0.01, 0.0, 0.0, 0.0]}
+
+
+def run_main(monkeypatch, tmp_path, seed, capsys, netlist=os.path.join(CASES, "cosim_cells.spice"), outcomes=None):
+    """main with the simulations replaced: the transistors give 0.75, the model 0.7421875.
+
+    outcomes lists, for each transistor run in turn, an exception to raise or None for a run that ends.
+    """
     calls = []
+    outcomes = list(outcomes or [None])
     for name, value in (("SIGNOFF_INPUT_FS", "0.5"), ("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_HEADER", "h"),
                         ("SIGNOFF_NETLIST", netlist), ("SIGNOFF_VDD", "1.2"), ("SIGNOFF_SEED", seed)):
         monkeypatch.setenv(name, value)
 
-    def start_transistors(header, cells, input_fs, workdir, sample):
-        calls.append(("cells", cells, sample))
+    def start_transistors(header, cells, input_fs, workdir, sample, loose=True):
+        calls.append(("cells", cells, sample, loose, os.path.basename(workdir)))
         return Finished(0), None
 
     monkeypatch.setattr(density_bench, "start_transistors", start_transistors)
     monkeypatch.setattr(density_bench, "simulated_mos", lambda deck: 381)
 
-    def transistor_density(*args, paused):
+    def transistor_density(*args, paused=False):
         calls.append(("paused", paused))
-        return {"ones_density": 0.75, "ones_error": 0.0}, {"iterations": 5.0}
+        outcome = outcomes.pop(0)
+        if outcome is not None:
+            raise outcome
+        return {"ones_density": 0.75, "ones_error": 0.0, "residue_count": 191.98}, \
+            {"iterations": 5.0, "cpu_s": 100.0}, ROWS
 
     monkeypatch.setattr(density_bench, "transistor_density", transistor_density)
 
@@ -251,22 +303,54 @@ def run_main(monkeypatch, tmp_path, seed, capsys, netlist=os.path.join(CASES, "c
 def test_nominal_run_prints_the_difference(monkeypatch, tmp_path, capsys):
     status, calls, out = run_main(monkeypatch, tmp_path, "", capsys)
     assert status == 0 and [call[0] for call in calls] == ["cells", "model", "paused"]
-    # the nominal run simulates signoff's cells as they are, in the plain deck, without a pause
-    assert calls[0] == ("cells", os.path.join(CASES, "cosim_cells.spice"), False)
-    assert calls[2] == ("paused", False)
+    # the nominal run simulates signoff's cells as they are, in the corner deck, paused after READY
+    assert calls[0] == ("cells", os.path.join(CASES, "cosim_cells.spice"), False, True, "transistors")
+    assert calls[2] == ("paused", True)
     assert "ones_density = 0.75\n" in out
+    assert "residue_count = 191.98\n" in out
     assert "simulated_mos = 381\n" in out
     assert "cosimulated_flip_flops = 0\n" in out
+    assert "rerun_at_signoff_settings = 0\n" in out
     assert "density_difference = 0.007812\n" in out
+    # the decision table and the figures in the run folder
+    assert (tmp_path / "decisions.txt").read_text().splitlines()[0].split() == DECISION_COLUMNS
+    assert "residue_count = 191.98\n" in (tmp_path / "figures.txt").read_text()
 
 
 def test_sample_run_skips_the_model_and_cosimulates_the_flip_flops(monkeypatch, tmp_path, capsys):
     status, calls, out = run_main(monkeypatch, tmp_path, "3", capsys)
-    assert status == 0 and calls == [("cells", str(tmp_path / "transistors" / "cells_cosim.spice"), True),
-                                     ("paused", True)]
+    assert status == 0 and calls == [("cells", str(tmp_path / "transistors" / "cells_cosim.spice"), True, True,
+                                      "transistors"), ("paused", True)]
     assert "ones_density = 0.75\n" in out
     assert "cosimulated_flip_flops = 2\n" in out
     assert "density_difference" not in out
+
+
+@pytest.mark.parametrize("seed", ["", "3"])
+def test_stopped_run_is_run_again_at_the_signoff_settings(monkeypatch, tmp_path, capsys, seed):
+    stop = density_bench.SolverStop("the run stopped at 484.400 us: timestep too small", 700.0)
+    status, calls, out = run_main(monkeypatch, tmp_path, seed, capsys, outcomes=[stop, None])
+    starts = [call for call in calls if call[0] == "cells"]
+    assert status == 0 and len(starts) == 2
+    # the second run: the same cells, at the sign-off settings, in a folder of its own
+    assert starts[1][1] == starts[0][1] and starts[1][2:] == (bool(seed), False, "transistors_signoff")
+    assert calls[-1] == ("paused", False)
+    assert "rerun_at_signoff_settings = 1\n" in out
+    # both runs' CPU time
+    assert "transistor_cpu_s = 800\n" in out
+
+
+@pytest.mark.parametrize("failure", [DensityError("ngspice failed (1): "), density_bench.WaveformError("no READY")])
+def test_run_failed_otherwise_is_not_run_again(monkeypatch, tmp_path, capsys, failure):
+    status, calls, out = run_main(monkeypatch, tmp_path, "", capsys, outcomes=[failure])
+    assert status == 1 and len([call for call in calls if call[0] == "cells"]) == 1
+    assert "rerun_at_signoff_settings" not in out
+
+
+def test_run_stopped_twice_fails(monkeypatch, tmp_path, capsys):
+    stop = density_bench.SolverStop("the run stopped at 484.400 us: timestep too small", 700.0)
+    status, calls, _ = run_main(monkeypatch, tmp_path, "", capsys, outcomes=[stop, stop])
+    assert status == 1 and len([call for call in calls if call[0] == "cells"]) == 2
 
 
 def test_sample_run_without_flip_flops_fails(monkeypatch, tmp_path, capsys):
@@ -377,12 +461,19 @@ def test_missing_settings_fail(monkeypatch, tmp_path):
     assert main(["--workdir", str(tmp_path)]) == 1
 
 
-@pytest.mark.parametrize("sample, paused", [(False, False), (True, True)])
-def test_the_written_deck_is_paused_in_a_sample_run_only(monkeypatch, tmp_path, sample, paused):
+@pytest.mark.parametrize("sample, loose, lines", [
+    (False, True, ["stop when time > 10u", "run", "delete all", "option trtol=100", "resume"]),
+    (True, True, ["set xtrtol=7", "stop when time > 10u", "run", "delete all", "set xtrtol=50", "option trtol=50",
+                  "resume"]),
+    (False, False, ["run"]),
+    (True, False, ["set xtrtol=7", "run"])])
+def test_the_written_deck_of_each_run(monkeypatch, tmp_path, sample, loose, lines):
     monkeypatch.setattr(density_bench.subprocess, "Popen", lambda *args, **kwargs: Finished(0))
-    _, log = density_bench.start_transistors("/h/header.spice", "/n/cells.spice", 0.5, str(tmp_path), sample)
+    _, log = density_bench.start_transistors("/h/header.spice", "/n/cells.spice", 0.5, str(tmp_path), sample, loose)
     log.close()
-    text = (tmp_path / "density.sp").read_text()
-    assert ("stop when time > 10u\n" in text) == paused
-    assert ("set xtrtol=7\n" in text) == paused
-    assert text.count("\nrun\n") == 1
+    text = (tmp_path / "density.sp").read_text().splitlines()
+    control = text[text.index("set num_threads=1") + 1:]
+    control = [line for line in control if not line.startswith(("save", "set wr_"))]
+    assert control[:len(lines)] == lines
+    assert control[len(lines)].startswith("wrdata density.txt")
+    assert text.count("run") == 1

@@ -1,3 +1,4 @@
+import bisect
 import math
 import os
 import subprocess
@@ -8,7 +9,8 @@ import pytest
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from figures.density_figures import COLUMNS as DENSITY_COLUMNS, density_figures
+from figures.density_figures import (COLUMNS as DENSITY_COLUMNS, DECISION_COLUMNS, decision_table, density_figures,
+                                     read_decisions, residue_figures, write_decisions)
 from figures.power_figures import COLUMNS as POWER_COLUMNS, power_figures
 from figures.restart_figures import COLUMNS as RESTART_COLUMNS, restart_figures
 from figures.waveforms import WaveformError, mean_between, read_table
@@ -53,11 +55,28 @@ def rising_edge(k):
 # READY 10 ns after a CLK rising edge, as the sequencer raises it
 READY_AT = FIRST_RISE + 7 * PERIOD + 10e-9
 
-def density_table(tmp_path, bits, ready_at, return_to_zero=False, run_at=None, release_at=None, vg2_slope=0.1):
+def int1_differential(bits, first, step, level):
+    """The first integrator's differential output: 0.1 V, then level - step * D_k 100 ns into the phi2 of decision k.
+
+    Decision k is made as CLK falls before rising edge k after READY.
+    """
+    level = sum(bits) / len(bits) * step if level is None else level
+    moments = [rising_edge(first + k) - PERIOD / 2 + 100e-9 for k in range(len(bits))]
+    totals = [0.1]
+    for bit in bits:
+        totals.append(totals[-1] + level - step * bit)
+    return lambda t: totals[bisect.bisect_right(moments, t)]
+
+
+def density_table(tmp_path, bits, ready_at, return_to_zero=False, run_at=None, release_at=None, vg2_slope=0.1,
+                  int1_step=0.5, int1_level=None, int2=None, int1_bits=None):
     """DOUT holds bit k through rising edge k after READY; edge 0 is the first after READY.
 
     The phases start two periods and the integrator reset ends one period
-    before READY, unless run_at or release_at say otherwise.
+    before READY, unless run_at or release_at say otherwise. The first
+    integrator steps with each decision (int1_differential), by default
+    bounded, and the second integrator's differential output is 0.2 V, or
+    int2(t) from the release on.
     """
     first = math.ceil((ready_at - FIRST_RISE) / PERIOD)
     run_at = ready_at - 2 * PERIOD if run_at is None else run_at
@@ -72,6 +91,8 @@ def density_table(tmp_path, bits, ready_at, return_to_zero=False, run_at=None, r
             k = math.floor((t - FIRST_RISE - PERIOD / 2 - 40e-9) / PERIOD) + 1 - first
         return VDD if 0 <= k < len(bits) and bits[k] else 0.0
 
+    int1 = int1_differential(bits if int1_bits is None else int1_bits, first, int1_step, int1_level)
+    second = (lambda t: 0.2) if int2 is None else int2
     signals = {
         "v(clk)": clock,
         "v(pd)": lambda t: step(t, 1.01e-6, VDD, 0.0),
@@ -80,10 +101,10 @@ def density_table(tmp_path, bits, ready_at, return_to_zero=False, run_at=None, r
         "v(xdut.run)": lambda t: step(t, run_at, 0.0, VDD),
         "v(xdut.int_rst)": lambda t: step(t, release_at, VDD, 0.0),
         # OTA1 output common mode 0.52 V until the release, then 0.55 V
-        "v(xdut.o1p)": lambda t: step(t, release_at, 0.57, 0.60),
-        "v(xdut.o1n)": lambda t: step(t, release_at, 0.47, 0.50),
-        "v(xdut.o2p)": lambda t: step(t, release_at, 0.56, 0.60),
-        "v(xdut.o2n)": lambda t: step(t, release_at, 0.56, 0.40),
+        "v(xdut.o1p)": lambda t: step(t, release_at, 0.52, 0.55) + int1(t) / 2,
+        "v(xdut.o1n)": lambda t: step(t, release_at, 0.52, 0.55) - int1(t) / 2,
+        "v(xdut.o2p)": lambda t: step(t, release_at, 0.56, 0.50 + second(t) / 2),
+        "v(xdut.o2n)": lambda t: step(t, release_at, 0.56, 0.50 - second(t) / 2),
         "v(xdut.vg2p)": lambda t: 0.30 + vg2_slope * t / 1e-3,
         "v(xdut.vg2n)": lambda t: 0.32 + vg2_slope * t / 1e-3,
     }
@@ -240,6 +261,159 @@ def test_density_without_ready(tmp_path):
 
 
 # power
+
+# decisions and the residue-corrected count
+
+THREE_QUARTERS = [1, 1, 1, 0] * 64
+
+
+def falling_edge_before(k):
+    """The decision instant of decision k: CLK falls half a period before rising edge k after READY."""
+    return rising_edge(8 + k) - PERIOD / 2
+
+
+def test_residue_count_of_a_known_charge(tmp_path):
+    # 0.37501 V a cycle against 0.5 V a decision: 256 * 0.37501 / 0.5 = 192.00512 whatever the bits
+    table = density_table(tmp_path, THREE_QUARTERS, ready_at=READY_AT, int1_level=0.37501)
+    rows = decision_table(table, VDD)
+    figures = residue_figures(rows, 0.5)
+    assert sum(rows["dout"]) == 192
+    assert figures["int1_step_v"] == pytest.approx(0.5, abs=1e-9)
+    assert figures["residue_count"] == pytest.approx(192.00512, abs=1e-6)
+    assert figures["residue_density"] == pytest.approx(192.00512 / 256, abs=1e-8)
+    assert figures["residue_error"] == pytest.approx(0.00512 / 256, abs=1e-8)
+
+
+def test_residue_count_with_the_step_sign_swapped(tmp_path):
+    # a one moves the first integrator up and a zero down: the same count, a negative step
+    table = density_table(tmp_path, THREE_QUARTERS, ready_at=READY_AT, int1_step=-0.5, int1_level=-0.37501)
+    figures = residue_figures(decision_table(table, VDD), 0.5)
+    assert figures["int1_step_v"] == pytest.approx(-0.5, abs=1e-9)
+    assert figures["residue_count"] == pytest.approx(192.00512, abs=1e-6)
+
+
+def test_moved_decision_keeps_the_residue_count(tmp_path):
+    # one decision moved, with the first integrator following it: the count moves, the residue count not
+    moved = list(THREE_QUARTERS)
+    moved[100] = 1 - moved[100]
+    counts = []
+    for bits in (THREE_QUARTERS, moved):
+        table = density_table(tmp_path, bits, ready_at=READY_AT, int1_level=0.375)
+        rows = decision_table(table, VDD)
+        counts.append((sum(rows["dout"]), residue_figures(rows, 0.5)["residue_count"]))
+    assert counts[0][0] == 192 and counts[1][0] in (191, 193)
+    assert counts[0][1] == pytest.approx(192.0, abs=1e-6)
+    assert counts[1][1] == pytest.approx(192.0, abs=1e-6)
+
+
+def test_decision_table_reads_each_phase_end(tmp_path):
+    # the second integrator reads 1 mV at every decision instant and 50 mV elsewhere, so a
+    # reading at the rising edges would show none of it
+    def int2(t):
+        phase = (t - FIRST_RISE) % PERIOD
+        return 1e-3 if abs(phase - PERIOD / 2) < PERIOD / 8 else 0.05
+
+    table = density_table(tmp_path, THREE_QUARTERS, ready_at=READY_AT, int2=int2, int1_level=0.375)
+    rows = decision_table(table, VDD)
+    assert rows["decision"] == list(range(256))
+    # the table's 20 ns rows place each step edge within 10 ns
+    assert rows["time_s"][0] == pytest.approx(falling_edge_before(0), abs=11e-9)
+    assert rows["time_s"][255] == pytest.approx(falling_edge_before(255), abs=11e-9)
+    assert rows["dout"][:4] == [1, 1, 1, 0]
+    assert all(value == pytest.approx(1e-3) for value in rows["int2_v"])
+    # decision 3 is a zero: the first integrator reads 0.1 + 3 * (0.375 - 0.5) V at its instant
+    # and 0.375 V more at the next rising edge
+    assert rows["int1_v"][3] == pytest.approx(0.1 - 3 * 0.125, abs=1e-9)
+    assert rows["int1_end_v"][3] == pytest.approx(0.1 - 3 * 0.125 + 0.375, abs=1e-9)
+
+
+@pytest.mark.parametrize("values, ties", [((0.5e-3, 3e-3, 20e-3), (64, 128)), ((-0.5e-3, -3e-3, -20e-3), (64, 128)),
+                                          ((20e-3, 3e-3, 0.5e-3), (128, 192))])
+def test_near_ties_count_both_signs(tmp_path, values, ties):
+    # the second integrator reads values[0], values[1], values[2] and values[2] at four decisions in turn
+    def int2(t):
+        k = round((t - FIRST_RISE - PERIOD / 2) / PERIOD) % 4
+        return (values[0], values[1], values[2], values[2])[k]
+
+    table = density_table(tmp_path, THREE_QUARTERS, ready_at=READY_AT, int2=int2, int1_level=0.375)
+    figures = residue_figures(decision_table(table, VDD), 0.5)
+    assert (figures["near_ties_1mv"], figures["near_ties_5mv"]) == ties
+
+
+def test_steps_paired_with_the_wrong_decisions_fail(tmp_path):
+    # DOUT one decision late against the first integrator's steps
+    late = THREE_QUARTERS[1:] + THREE_QUARTERS[:1]
+    table = density_table(tmp_path, late, ready_at=READY_AT, int1_bits=THREE_QUARTERS, int1_level=0.375)
+    with pytest.raises(WaveformError, match="do not follow the decisions"):
+        residue_figures(decision_table(table, VDD), 0.5)
+
+
+def test_residue_count_needs_ones_and_zeros(tmp_path):
+    table = density_table(tmp_path, [1] * 256, ready_at=READY_AT, int1_level=0.375)
+    with pytest.raises(WaveformError, match="both ones and zeros"):
+        residue_figures(decision_table(table, VDD), 0.5)
+
+
+def test_decision_table_written_and_read_back(tmp_path):
+    table = density_table(tmp_path, THREE_QUARTERS, ready_at=READY_AT, int1_level=0.37501)
+    rows = decision_table(table, VDD)
+    write_decisions(tmp_path / "decisions.txt", rows)
+    again = read_decisions(tmp_path / "decisions.txt")
+    assert again["decision"] == rows["decision"] and again["dout"] == rows["dout"]
+    for name in ("time_s", "int1_v", "int1_end_v", "int2_v"):
+        assert again[name] == pytest.approx(rows[name], abs=1e-9)
+    assert residue_figures(again, 0.5)["residue_count"] == pytest.approx(192.00512, abs=1e-5)
+
+
+@pytest.mark.parametrize("body", ["", "0 1e-6 1 0.1 0.2\n", "0 1e-6 one 0.1 0.2 0.3\n", "0 1e-6 0.5 0.1 0.2 0.3\n",
+                                  "0 1e-6 1 0.1 0.2 nan\n1 3e-6 0 0.1 0.2 0.3\n"])
+def test_garbled_decision_table_fails(tmp_path, body):
+    path = tmp_path / "decisions.txt"
+    path.write_text(" ".join(DECISION_COLUMNS) + "\n" + body)
+    with pytest.raises(WaveformError):
+        residue_figures(read_decisions(path), 0.5)
+
+
+def test_missing_decision_table_fails(tmp_path):
+    with pytest.raises(WaveformError):
+        read_decisions(tmp_path / "absent.txt")
+
+
+def test_decision_table_out_of_order_fails():
+    rows = {"decision": [0, 2, 1], "time_s": [1e-6, 3e-6, 5e-6], "dout": [1, 0, 1], "int1_v": [0.0, -0.125, 0.25],
+            "int1_end_v": [-0.125, 0.25, 0.125], "int2_v": [0.0, 0.0, 0.0]}
+    with pytest.raises(WaveformError, match="in order"):
+        residue_figures(rows, 0.5)
+
+
+def test_figures_command_writes_the_decision_table(tmp_path):
+    density_table(tmp_path, THREE_QUARTERS, ready_at=READY_AT, int1_level=0.37501)
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "figures", "density_figures.py"),
+                             str(tmp_path / "density.txt"), "--vdd", "1.2", "--input-fs", "0.5",
+                             "--decisions", str(tmp_path / "decisions.txt")], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert "residue_count = 192.005\n" in result.stdout
+    assert len(read_decisions(tmp_path / "decisions.txt")["decision"]) == 256
+
+
+@pytest.mark.parametrize("offset, expected", [(20e-9, 2), (PERIOD / 2 + 200e-9, 0)])
+def test_dout_changes_inside_phi1_counted(tmp_path, offset, expected):
+    # DOUT drops for 100 ns at offset after rising edge 10 after READY, where it holds a one:
+    # inside phi1 (CLK high) two changes, inside phi2 none, since DOUT may change after CLK falls
+    table = density_table(tmp_path, THREE_QUARTERS, ready_at=READY_AT)
+    start = rising_edge(8 + 9) + offset
+    table["v(dout)"] = [0.0 if start <= moment < start + 100e-9 else value
+                        for moment, value in zip(table["time"], table["v(dout)"])]
+    figures = density_figures(table, VDD, 0.5)
+    assert figures["dout_changes_in_phi1"] == expected
+    # DOUT at the rising edges is unchanged
+    assert figures["ones_density"] == pytest.approx(0.75)
+
+
+def test_dout_changes_after_clk_falls_are_not_counted(tmp_path):
+    assert density_figures(density_table(tmp_path, THREE_QUARTERS, ready_at=READY_AT), VDD, 0.5)[
+        "dout_changes_in_phi1"] == 0
+
 
 def power_table(tmp_path, pd_vdd_current, active_vdd_current, reference_current):
     entry, release = 55.7e-6, 90.854e-6
