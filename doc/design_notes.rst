@@ -359,13 +359,157 @@ An eleventh attempt put a looser truncation-error ratio or reltol after READY in
      - 350,749 to 388,499
      - ss_cold +0.5 FS from 191 to 192 ones, ff_hot -0.5 FS from 63 to 64
 
-Every one of the seven settings moved at least one of the six counts, and four of the six runs moved under one setting or another. The wake never moved by more than 0.01 ns and no common-mode figure by more than 0.8 mV; every moved count stayed within its row (ones error 0 or 0.0039 against 0.01 at tt and 0.02 at the corners). A count decides on the last of 256 cycles, and trtol 12, the smallest change, moved tt -0.5 FS while its integrator states stayed within 11 uV of the reference, so the corner runs' counts follow any change of the solver's step sequence, and a looser setting cannot hold them except by chance. The corner runs therefore keep ``benches/density.sp`` at the sign-off settings throughout.
+Every one of the seven settings moved at least one of the six counts, and four of the six runs moved under one setting or another. The wake never moved by more than 0.01 ns and no common-mode figure by more than 0.8 mV; every moved count stayed within its row (ones error 0 or 0.0039 against 0.01 at tt and 0.02 at the corners). A count decides on the last of 256 cycles, and trtol 12, the smallest change, moved tt -0.5 FS while every common-mode figure stayed within 0.011 mV of the reference, so the corner runs' counts follow any change of the solver's step sequence, and a looser setting cannot hold them except by chance. The attempt compared the ones counts, the wake and the common-mode figures that the bench then printed, not the integrators' differential outputs, which a moved decision does change (RV-28). The corner runs therefore keep ``benches/density.sp`` at the sign-off settings throughout.
 
 The sample runs were tried once more with reltol 2e-4 beside their trtol 50 after 10 us (the bench's co-simulated sample deck with the option after its own, eight side by side): sample 3 at +0.5 FS stopped at 334.0 us with timestep too small, so the setting is not adopted and the other seven were ended unfinished.
 
 Two changes shorten the run without changing a deck. The model bench ran its ten block decks two at a time in a fixed order, with the comparator's 250 us ramp, the longest, fifth, and its fourteen model tones two at a time; in the clean-clone run of 19604f3 a model bench took 147 to 179 s and the Cs1 fault, which runs it at the three corners two at a time, 262 s, the last of the four faults to end. The bench now starts the comparator's deck first, runs three decks at a time and five tones at a time (commit dcd48fe). The decks, netlists and seeds are the same, and ``signoff sim signoff/reslume.toml model --corner tt`` of that commit printed every figure of the 19604f3 run's model bench at tt to the last digit. ``.ci/run`` also runs ``make test`` beside the sign-off configurations instead of before them, and fails when the tests fail (commit d526ab9); in the 19604f3 run the tests took 77 s before the first configuration started.
 
 The clean-clone ``.ci/run`` of commit d526ab9, which holds both changes and no deck change, ended in SIGNOFF PASS for both configurations after 60 min 49 s (``signoff/ota1.toml`` 19 s, ``signoff/reslume.toml`` 60 min 22 s: its rows 57, its four faults 3), with the tests passing beside them in 130 s. Its six corner density runs took the same iterations as the c102eef run's (642,736 to 648,189) and 2,221 to 2,260 CPU-s, in 40 minutes of wall time; its eight sample runs took the same 474,129 to 491,788 iterations and 1,012 to 1,171 CPU-s, and every density figure of its 14 runs, and every model figure, equals that of the c102eef run. The model bench took 102 to 129 s a corner, and the faults ended with the Cs1 fault at 182 s, against 262 s. The run is 49 s over the 60-minute bar, so ``density_cpu_budget`` stays open: the corner runs, at the sign-off settings that no looser setting could replace above, take 40 minutes, and the four -0.5 FS sample runs that start when they end take 18 more.
+
+A twelfth attempt changed the rule by which a solver setting is judged (design review RV-23 to RV-30). The ones count cannot judge a setting: at exactly +/-0.5 FS the loop settles into an eight-cycle pattern with the second integrator on the comparator's threshold once a pattern, and in the transistor runs a few decisions lie within millivolts of it, so any change of the solver's step sequence can move one of them and the count with it. The charge, on the other hand, is exact. The density bench now reads, in every run, both integrators' differential outputs at each of the 256 counted decisions (CLK falling before the rising edge where DOUT is read) and the first integrator's at the end of the phi2 that follows, writes them as ``decisions.txt`` into the run folder with its figures as ``figures.txt``, and prints the residue-corrected count: the ones count plus the first integrator's change over the window in units of its step per decision, measured from the run's own phase ends (the mean step after a zero less the mean step after a one, 0.4998 V at tt; the bench fails a run whose steps do not repeat within 2 % of that, as they would not if they were paired with the wrong decisions). Cs1 takes both the input and the DAC level, so this sum depends only on the charge integrated: a moved decision changes both terms by one in opposite directions. It also prints the near-ties, the decisions whose second-integrator output lay within 1 mV and 5 mV of the threshold. ``figures/compare_density.py`` reads two run folders and judges the second against the first by the rule: no run stops; the residue-corrected count within 0.05, the wake within 10 ns and every common-mode figure within 2 mV; DOUT compared bit by bit, and before the first differing decision the first integrator within 0.5 mV at every phase end and the second within 4 mV rms and 8 mV peak at every decision (3 % and 6 % of the 125 mV that one decision moves it by); and the first differing decision one at which the reference's second integrator lay within 8 mV of the threshold.
+
+The sign-off settings' own numerical error, measured once on a 60 us slice of the ff_hot +0.5 FS deck (rendered from the header and cells of the ``signoff sim signoff/reslume.toml density`` run of 0503c71 below, 25 counted decisions) against the same slice at trtol 1 and reltol 1e-5: no DOUT bit differed, the second integrator was within 0.105 mV rms and 0.158 mV peak and the first within 0.8 uV. The slice took 205 CPU-s and 72,625 iterations at the sign-off settings and 566 CPU-s and 209,799 iterations at the tight ones, under load.
+
+The model shows what an error of that rule's size at the quantizer input does. The model was run with 4 mV rms of white error added at the comparator's input (``cmp_noise_v`` raised in quadrature from the 0.18 to 0.33 mV that ``.noise`` gives), with each corner's block figures from the density runs below and the model bench's sweep (``model_run.sndr_sweep``), against the same model without it. With noise seed 1, the model bench's, the peak SNDR went from 81.19 to 81.10 dB at tt, from 81.57 to 81.25 dB at ss_cold and stayed at 81.15 dB at ff_hot, and the ones counts over 256 cycles at +/-0.5 FS (the density bench's model run) from 191 and 63 to 191 and 64 at tt, 191 and 64 to the same at ss_cold, and 192 and 64 to 192 and 63 at ff_hot: within one count everywhere. The peak SNDR held within 0.1 dB at tt and ff_hot but not at ss_cold. Since the seeds alone scatter the peak SNDR by 1.4 dB (seeds 1 to 5 at ff_hot: 80.77 to 82.18 dB), the same comparison ran with seeds 2 to 5 at every corner and 6 to 10 at ss_cold: over seeds 1 to 5 the mean moved by -0.06 dB at tt and +0.09 dB at ff_hot, and by -0.15 dB at ss_cold over seeds 1 to 10 (82.18 to 82.03 dB; -0.46 to +0.17 dB seed by seed). So at ss_cold, where the comparator's own noise is lowest, 4 mV rms at the quantizer costs about 0.15 dB of peak SNDR in the model; at the other corners it is lost in the seeds' scatter. No transistor run feeds an SNDR row (those come from the model with each corner's block figures), and the adopted setting's error below stays under 3.5 mV rms.
+
+Reference runs at the sign-off settings: the six corner runs of ``signoff sim signoff/reslume.toml density --corner tt,ss_cold,ff_hot --samples 0`` on the circuits of 0503c71 (385 simulated MOS: both OTAs extracted with their fingers merged, every other block its schematic, the transistor sequencer), whose tables were read afterwards with the new functions. Their ones counts, wake, common-mode figures and iterations equal those of the clean-clone CI of 0503c71. They ran six side by side with the candidate runs below, 14 to 20 runs on the eight cores, and took 1,647 to 1,679 CPU-s each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Ones, residue-corrected count
+     - Near-ties within 1 mV, 5 mV
+     - Iterations
+   * - tt +0.5 FS
+     - 192, 191.9879
+     - 2, 11
+     - 648,189
+   * - tt -0.5 FS
+     - 63, 64.0121
+     - 2, 10
+     - 647,225
+   * - ss_cold +0.5 FS
+     - 191, 191.9826
+     - 1, 12
+     - 642,736
+   * - ss_cold -0.5 FS
+     - 64, 64.0173
+     - 1, 9
+     - 644,734
+   * - ff_hot +0.5 FS
+     - 192, 191.9863
+     - 2, 9
+     - 646,811
+   * - ff_hot -0.5 FS
+     - 63, 64.0139
+     - 3, 12
+     - 645,872
+
+The residue-corrected densities are 0.749933 to 0.749953 at +0.5 FS and 0.250047 to 0.250068 at -0.5 FS, where the counts give 191 or 192 and 63 or 64.
+
+The first candidate was trtol 100 after the pause at 10 us with KLU for the whole run (``.option klu``), six decks rendered with the density bench's own functions from the reference runs' headers and cells, run beside them: 885 to 979 CPU-s and 356,272 to 390,640 iterations each. Five of the six held the rule. At tt +0.5 FS DOUT fell just after CLK rose at 364.28 us, inside phi1, where decision 181's one should have held until the next decision; the second integrator then took a zero's DAC charge and lay 126 mV from the reference at decision 182 with every DOUT bit still equal, and decision 183 differed where the reference lay 50 mV from the threshold. In every reference run DOUT holds within 8 mV through each phi1, and in the other eleven candidate runs of this attempt too, so the flip is the solver's. The run's ones count (192) and its residue-corrected count (within 0.0004) held: the old count rule would have passed it. KLU is not adopted. The density bench now prints ``dout_changes_in_phi1``, the changes of DOUT while CLK is high in the counted cycles, and the own row ``dout_held_in_phi1`` holds it at zero in every corner run, since DOUT changes only after CLK falls (the port table).
+
+The second candidate was trtol 100 after the pause with Sparse, the one that the review's comparison runs favoured (RV-30): the tt runs through the density bench itself (``signoff sim signoff/reslume.toml density --corner tt --samples 4`` of the working tree, 14 to 22 runs on the eight cores), the ss_cold and ff_hot runs rendered from the reference runs' headers and cells, six side by side. All six held, with no stop and no DOUT change inside phi1:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - CPU-s, iterations
+     - First differing decision, reference's second integrator there (mV)
+     - Before it: first integrator peak, second rms and peak (mV)
+     - Residue-corrected count, wake, common mode (largest change)
+   * - tt +0.5 FS
+     - 895, 380,399
+     - none of 256
+     - 0.10; 0.60, 1.29
+     - +0.0002; 0 ns; 0.22 mV
+   * - tt -0.5 FS
+     - 894, 376,308
+     - 63, 0.56
+     - 0.03; 1.09, 1.49
+     - -0.0002; 0 ns; 0.24 mV
+   * - ss_cold +0.5 FS
+     - 863, 390,106
+     - 230, 2.62
+     - 0.20; 1.62, 3.06
+     - -0.0006; 0 ns; 0.14 mV
+   * - ss_cold -0.5 FS
+     - 874, 390,628
+     - 222, -2.11
+     - 0.19; 1.50, 2.92
+     - +0.0005; 0 ns; 0.06 mV
+   * - ff_hot +0.5 FS
+     - 813, 356,002
+     - 63, -1.05
+     - 0.07; 3.43, 5.49
+     - +0.0005; 0 ns; 0.08 mV
+   * - ff_hot -0.5 FS
+     - 838, 358,693
+     - 55, 0.04
+     - 0.06; 3.19, 5.15
+     - -0.0004; 0 ns; 0.69 mV
+
+Each first differing decision also lies within the second integrator's measured peak difference before it, the stricter reading of RV-30. The ones counts moved at tt -0.5 FS (63 to 64), ss_cold +0.5 FS (191 to 192) and ff_hot -0.5 FS (63 to 64), each from a near-tie, while the residue-corrected counts held within 0.0006. The iterations fell by 40 to 45 % against the references. This is adopted: the corner runs pause at 10 us, 1.2 us after READY, and run their 256 counted cycles at trtol 100 and reltol 1e-4 (commit 4ad7b34); the bench fails a run whose READY comes after the pause.
+
+The eight mismatch-sample runs keep trtol 50 after the pause, adopted under the count rule (tenth attempt), and were judged again by the new rule: the bench's own sample runs of that ``signoff sim`` run (co-simulated flip-flops, 257 simulated MOS, trtol 50 after 10 us) against references rendered from their headers and the bench's co-simulated cells at trtol 7 throughout (the bench's rerun deck), 14 to 16 runs on the eight cores. All eight held, with no stop:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Reference: ones, residue-corrected count, near-ties within 1 mV and 5 mV
+     - trtol 50: CPU-s, iterations (reference's)
+     - First differing decision; before it, first integrator peak, second rms and peak (mV)
+     - Residue-corrected count, wake, common mode (largest change)
+   * - sample 1, +0.5 FS
+     - 191, 191.8280, 1 and 7
+     - 856, 476,644 (642,155)
+     - none; 0.11, 0.45, 0.90
+     - +0.0002; 0 ns; 0.11 mV
+   * - sample 1, -0.5 FS
+     - 63, 63.8521, 2 and 9
+     - 853, 476,539 (641,019)
+     - none; 0.04, 1.67, 2.18
+     - -0.0001; 0 ns; 0.11 mV
+   * - sample 2, +0.5 FS
+     - 192, 192.1220, 3 and 14
+     - 857, 480,797 (647,138)
+     - none; 0.17, 0.87, 1.62
+     - +0.0003; 0 ns; 0.36 mV
+   * - sample 2, -0.5 FS
+     - 65, 64.1475, 5 and 12
+     - 859, 474,129 (648,077)
+     - none; 0.11, 0.89, 1.58
+     - -0.0002; 0 ns; 0.32 mV
+   * - sample 3, +0.5 FS
+     - 192, 191.9413, 4 and 12
+     - 843, 481,618 (640,909)
+     - none; 0.09, 0.24, 0.63
+     - +0.0002; 0 ns; 0.32 mV
+   * - sample 3, -0.5 FS
+     - 64, 63.9661, 0 and 5
+     - 847, 478,034 (637,995)
+     - 107, at -1.85 mV; 0.03, 1.41, 1.99
+     - -0.0002; 0 ns; 0.33 mV
+   * - sample 4, +0.5 FS
+     - 192, 192.2068, 3 and 10
+     - 879, 491,788 (652,273)
+     - none; 0.04, 0.15, 0.34
+     - +0.0001; 0 ns; 0.17 mV
+   * - sample 4, -0.5 FS
+     - 65, 64.2309, 1 and 11
+     - 853, 480,939 (651,980)
+     - none; 0.09, 1.09, 1.67
+     - -0.0002; 0 ns; 0.16 mV
+
+The references took 1,124 to 1,163 CPU-s each. Over the samples the residue-corrected densities span 0.749328 to 0.750808 at +0.5 FS and 0.249422 to 0.250902 at -0.5 FS, where the counts give 191 or 192 and 63 to 65.
+
+Whether a run stops depends on the netlist as well as the setting: trtol 50 after READY ran all 14 runs on Magic's OTA netlist and stopped two corner runs on the merged one. An adopted setting is therefore judged again, by this rule and against runs at the sign-off settings, after every change to a simulated cell, in the work that makes the change (the chopper and every drawn block). The density bench runs a run that the solver stopped after its pause (timestep too small, or aborted) again whole at the sign-off settings in a folder of its own and prints ``rerun_at_signoff_settings = 1``, so that a stop costs time, about 40 minutes, and not the verdict; it never reruns a run that failed in any other way.
+
+CI_PARAGRAPH
 
 The power-down current at ff_hot is 128.9 nA (power bench, both OTAs extracted), against 200 nA: 117.4 nA from VDD and 11.4 nA from the references. The first circuit drew 148.5 nA. The active power at tt is 48.3 uW, of which the preset replicas of the two OTAs take about 3.6 uW.
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and were given only the requirements and the plan. They worked concrete cases by hand and with difference-equation runs of the loop. A second reading of the plan and the specification added cases R2-1 to R2-4, which were then checked against the circuits. The first whole circuit was reviewed from its netlists, benches and waveforms, which gave RV-1 to RV-7, and the signed-off circuit with the plan for a chopped OTA1 and drawn blocks gave RV-8 to RV-22. The table keeps the failing case, its severity, the fix and the run of this project that covers it.
+The plan was reviewed before design work by reviewers who had no part in it and were given only the requirements and the plan. They worked concrete cases by hand and with difference-equation runs of the loop. A second reading of the plan and the specification added cases R2-1 to R2-4, which were then checked against the circuits. The first whole circuit was reviewed from its netlists, benches and waveforms, which gave RV-1 to RV-7, and the signed-off circuit with the plan for a chopped OTA1 and drawn blocks gave RV-8 to RV-22, and the record of the solver attempts gave RV-23 to RV-30. The table keeps the failing case, its severity, the fix and the run of this project that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -182,5 +182,45 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - minor
      - ``benches/clock_pins.inc`` holds CLK and the PD pin network, ``benches/reslume_pins.inc`` the supplies, references, inputs and output loads; each deck keeps its own PD breakpoints.
      - The density, power, restart and clkgen runs at every corner; the density deck's table is byte-identical before and after the change (a 20 us run at tt)
+   * - RV-23
+     - The rule for a solver setting demanded equal ones counts. At exactly +/-0.5 FS the ideal loop runs an eight-cycle pattern with the second integrator on the comparator's threshold once a pattern, so a few decisions of each transistor run lie within millivolts of it, and trtol 12 after READY moved the tt -0.5 FS count with every common-mode figure within 0.011 mV. The rule judged chaos, not accuracy.
+     - serious
+     - A setting is judged on the decisions and the charge, against the same run at the sign-off settings: no stop, the residue-corrected count (ones count plus the first integrator's change over the window in its steps per decision) within 0.05, the wake within 10 ns, every common-mode figure within 2 mV, and before the first differing decision the first integrator within 0.5 mV and the second within 4 mV rms and 8 mV peak (RV-30).
+     - The density bench prints ``residue_count`` and writes ``decisions.txt`` in every run (``tests/test_figures.py``); ``figures/compare_density.py`` judges two runs by the rule (``tests/test_compare_density.py``); the comparison of the six corner runs at trtol 100 after READY and of the eight sample runs at trtol 50 in the design notes (Simulation budgets)
+   * - RV-24
+     - Stops depend on the netlist: trtol 50 after READY ran all 14 runs on Magic's OTA netlist and stopped two corner runs on the merged one, so a setting adopted today can stop CI after the chopper or a drawn block changes the netlist.
+     - serious
+     - An adopted setting is judged again after every change to a simulated cell, in the work that makes the change. The density bench runs a run that the solver stopped after its tolerance change again, whole, at the sign-off settings and prints ``rerun_at_signoff_settings = 1``; it never reruns a run that failed in any other way.
+     - ``tests/test_density_bench.py`` (a stop after the change is told apart from another error, a failed status, a stop before the change and a stop at the sign-off settings; the rerun's deck and folder; a second stop fails); the statement in the design notes (Simulation budgets)
+   * - RV-25
+     - ngspice integrates charge, so with every switch settled within its phase the residue-corrected count moves only by Newton and settling residue; alone it cannot reject a setting that scrambles decisions (trtol 50 with chgtol 1e-13 changed 5 of 15 DOUT bits in a slice).
+     - minor
+     - DOUT is compared bit by bit, and a difference is accepted only from a first differing decision at which the reference's second integrator lay near the threshold (within 8 mV, RV-30).
+     - ``figures/compare_density.py`` reads both integrators at each decision from ``decisions.txt`` (``tests/test_compare_density.py``: a moved tie holds, a decision moved 20 mV from the threshold fails, in both orders)
+   * - RV-26
+     - A 50-minute bar and the 480-MOS cap contradict each other once the chopper and the drawn blocks add devices.
+     - serious
+     - The bar is 50 minutes for the sign-off-time change and 60 once the chopper and the drawn blocks are in; the 480-MOS cap stands.
+     - Clean-clone CI time in the README with its commit; the simulated MOS count that the density bench prints, in the design notes
+   * - RV-27
+     - Recording totals does not keep CI inside the wall on two cores: two cores need the whole CI under about 13,000 CPU-s.
+     - serious
+     - The plan states that no measured setting lets CI run on two cores; a whole-circuit run of about 720 CPU-s is the condition.
+     - ``.ci/run`` prints the whole run's CPU time (user and system); the design notes record it for each clean-clone run
+   * - RV-28
+     - The plan said that trtol 12 kept the integrator states within 11 uV, but the run compared the common-mode figures only, which a moved decision does not change.
+     - minor
+     - The design notes say what the eleventh attempt compared; the density bench writes both integrators' differential values at every decision.
+     - Design notes (Simulation budgets, eleventh attempt); ``decisions.txt`` of every density run
+   * - RV-29
+     - The plan put about 104 MOS in the sequencer's four flip-flops; four ``sg13g2_dfrbpq_1`` hold 128, which is also 385 less 257.
+     - minor
+     - Corrected to 128.
+     - The plan; RV-20 above; ``simulated_mos`` of a corner run (385) and a sample run (257)
+   * - RV-30
+     - The 1 mV tie window of RV-25 rejects every setting that saves enough: the second integrator's numerical difference before the first moved decision was 3.2 to 3.5 mV rms at ff_hot for trtol 100, and first moved decisions came at reference outputs up to 2.6 mV.
+     - serious
+     - The second integrator is held within 4 mV rms and 8 mV peak (3 % and 6 % of the 125 mV that one decision moves it by), the first within 0.5 mV, and the first differing decision must lie within 8 mV of the threshold; the model with 4 mV rms added at the comparator input shows whether the loop shapes that error away.
+     - ``figures/compare_density.py`` and its tests; the model run with the added comparator error in the design notes (Simulation budgets)
 
 Cases worked in the review that showed no fault: overload to 1.2 of full scale recovers within 64 cycles in a difference-equation run with clipped integrators, comparator metastability leaves e^-48 of the input after 225 ns, the reset residual costs at most 0.003 of density, and mid-rail transmission gates of L >= 0.3 um stay within 5 to 10 kohm at ss_cold.

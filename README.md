@@ -29,7 +29,7 @@ PD  --> sequencer (four kit flip-flops) --> bias enable, CMFB preset, phase run,
 | DOUT | output | Bitstream, 1 for a positive input, changes after CLK falls, read on CLK rising |
 | READY | output | High once the modulator runs from reset |
 
-The circuits are hand-written SPICE under `circuits/`, one block a file. The sequencer is SystemVerilog (`rtl/`), synthesised by Yosys to the kit's standard cells, and simulated as their transistors. The one exception is the density bench's mismatch-sample runs, which feed only the ones-error row over mismatch: there the sequencer's four flip-flops run as the RTL's register in XSPICE event models (`rtl/sequencer_register.spice`) beside its six gates as transistors, 257 simulated MOS instead of 385, because the flip-flops take about a quarter of a run's CPU and nothing in those runs reads their timing. Every corner run of the density bench, and power, restart and clkgen, keep the whole transistor sequencer, since the wake, sequence, leakage, power-on and PD-release rows come from its transistors. The benches are ngspice decks under `benches/`.
+The circuits are hand-written SPICE under `circuits/`, one block a file. The sequencer is SystemVerilog (`rtl/`), synthesised by Yosys to the kit's standard cells, and simulated as their transistors. The one exception is the density bench's mismatch-sample runs, which feed only the ones-error row over mismatch: there the sequencer's four flip-flops run as the RTL's register in XSPICE event models (`rtl/sequencer_register.spice`) beside its six gates as transistors, 257 simulated MOS instead of 385, because the flip-flops take about a quarter of a run's CPU and nothing in those runs reads their timing. Every corner run of the density bench, and power, restart and clkgen, keep the whole transistor sequencer, since the wake, sequence, leakage, power-on and PD-release rows come from its transistors. Every density run simulates the power-up and READY at the sign-off settings (gear, reltol 1e-4, trtol 7), then pauses at 10 us and runs its 256 counted cycles at a looser truncation-error ratio, trtol 100 in the corner runs and 50 in the sample runs, each adopted because every run that uses it kept its decisions and its charge against the same run at the sign-off settings (`doc/design_notes.rst`, Simulation budgets). Each density run writes both integrators' outputs at every decision into its run folder and prints the residue-corrected ones count, which a tied decision does not move. The benches are ngspice decks under `benches/`.
 
 ## Power-up
 
@@ -98,7 +98,7 @@ The drawn OTA1 with its CMFB has its own configuration, `signoff/ota1.toml`, wit
 | `rtl/` | the sequencer's SystemVerilog, its Yosys script, the writer of its kit-cell netlist and the XSPICE register of the density bench's sample runs |
 | `layout/` | the OTA1 layout script, its plot, the own rule checks (LU.b, wide-metal spacing) and the merge of parallel fingers in its extraction |
 | `benches/` | ngspice decks, the shared clock and pin includes, and the density and sequencer command benches |
-| `figures/` | scripts that read the decks' tables and print the figures |
+| `figures/` | scripts that read the decks' tables and print the figures, and the comparison of two density runs decision by decision |
 | `model/` | the real-number model, its testbenches, the parameter benches' reader and the model runners |
 | `doc/` | datasheet with its table and plot generators, design notes and design review |
 | `flow/` | the sequencer's ORFS configuration and flow script |
@@ -123,6 +123,12 @@ Run the offset sweep, 32 fixed mismatch seeds at the typical corner for the comp
 make mismatch
 ```
 
+Compare a density run at a looser solver setting with the same run at the sign-off settings, decision by decision: each run folder holds the decision table (`decisions.txt`, both integrators' differential outputs at every counted decision) and the figures (`figures.txt`) that the density bench writes. It prints the first differing decision, the reference's second-integrator output there, both residue-corrected counts, the integrators' differences before that decision and the wake and common-mode differences, and says whether the adoption rule of `doc/design_notes.rst` (Simulation budgets) holds:
+
+```
+python3 figures/compare_density.py REFERENCE_RUN_FOLDER CANDIDATE_RUN_FOLDER
+```
+
 Run the tests of the measurement scripts:
 
 ```
@@ -141,6 +147,6 @@ Draw OTA1 and plot it (`doc/reslume_ota_layout.png`):
 make layout layout-plot
 ```
 
-`.ci/run` builds everything, starts the tests, runs `signoff run` on the short configurations side by side and then on `signoff/reslume.toml` with every core while the tests run beside them, prints the tests' output and fails if they failed, and prints the wall time of each configuration and of the whole run.
+`.ci/run` builds everything, starts the tests, runs `signoff run` on the short configurations side by side and then on `signoff/reslume.toml` with every core while the tests run beside them, prints the tests' output and fails if they failed, and prints the wall time of each configuration and of the whole run, and the whole run's CPU time (user and system, of every process it waited for).
 
 The last clean-clone run, of commit d526ab9 (empty HOME, eight cores), ended in SIGNOFF PASS for both configurations after 60 min 49 s: `signoff/ota1.toml` in 19 s and `signoff/reslume.toml` in 60 min 22 s, its rows 57 minutes and its four faults 3, with the tests passing beside them. The six corner runs of the density bench simulate its deck at the sign-off settings with the whole transistor sequencer, 385 MOS, and took 2,221 to 2,260 CPU-s each; the eight mismatch-sample runs co-simulate the flip-flops, 257 MOS, with their counted cycles at trtol 50, and took 1,012 to 1,171 CPU-s. Every density and model figure equals that of the run of c102eef (65 minutes), whose tables are above; d526ab9 only runs the model bench's decks and tones more at a time and the tests beside the sign-off. 60 min 49 s is over the 60-minute bar, so the sign-off time stays open and `density_cpu_budget` stays in `signoff/pending`: every looser solver setting tried in the corner runs moved a ones count (`doc/design_notes.rst`, Simulation budgets). The commits after d526ab9 change the docs and `signoff/pending`.
