@@ -169,6 +169,9 @@ def worst(row, figures):
     """The figure nearest to failing the row: the largest under a maximum, the smallest over a minimum."""
     if not figures:
         raise TableError(f"{row['name']}: no figures")
+    if "max" in row and "min" in row:
+        # the figure with the least margin to either bound
+        return min(figures, key=lambda figure: min(row["max"] - figure, figure - row["min"]))
     if "max" in row:
         return max(figures)
     if "min" in row:
@@ -330,6 +333,8 @@ def transfer_table(values, corners, run):
              "   * - Run", "     - Residue-corrected density at +0.5 FS", "     - at -0.5 FS",
              "     - Input offset (uV)", "     - Gain error (%)"]
     for name, high, low, offset_uv, gain_pct in transfer(values, corners):
+        # a figure that rounds to zero is written without a sign
+        offset_uv, gain_pct = round(offset_uv, 1) or 0.0, round(gain_pct, 4) or 0.0
         lines += [f"   * - {name}", f"     - {high:.5f}", f"     - {low:.5f}", f"     - {offset_uv:.1f}",
                   f"     - {gain_pct:.4f}"]
     return "\n".join(lines) + "\n"

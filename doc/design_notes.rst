@@ -509,7 +509,9 @@ The references took 1,124 to 1,163 CPU-s each. Over the samples the residue-corr
 
 Whether a run stops depends on the netlist as well as the setting: trtol 50 after READY ran all 14 runs on Magic's OTA netlist and stopped two corner runs on the merged one. An adopted setting is therefore judged again, by this rule and against runs at the sign-off settings, after every change to a simulated cell, in the work that makes the change (the chopper and every drawn block). The density bench runs a run that the solver stopped after its pause (timestep too small, or aborted) again whole at the sign-off settings in a folder of its own and prints ``rerun_at_signoff_settings = 1``, so that a stop costs time, about 40 minutes, and not the verdict; it never reruns a run that failed in any other way.
 
-CI_PARAGRAPH
+The clean-clone ``.ci/run`` of commit 4662316 (empty HOME, eight cores), the first with the adopted setting in the corner runs, ended in SIGNOFF PASS for both configurations after 40 min 13 s (``signoff/ota1.toml`` 18 s, ``signoff/reslume.toml`` 39 min 45 s: its rows 2,250 s, its four faults 134 s), with the tests passing beside them, and used 17,172 CPU-s in all (user 17,075, system 97; ``.ci/run`` now prints it). Its six corner density runs took the iterations of the trial runs above (356,002 to 390,628) and 992 to 1,094 CPU-s each, and its eight sample runs the iterations of the sample trials (474,129 to 491,788) and 836 to 897 CPU-s; every density run's decision table equals its trial's, so ``figures/compare_density.py`` against the references gives the tables above, and no run was rerun. The clean-clone CI of 0503c71, measured at the review, had taken 59 min 03 s and 26,321 CPU-s. Each corner run simulates 385 MOS and each sample run 257 (``simulated_mos``).
+
+On two cores the whole CI would need under about 13,000 CPU-s to end inside CI's 120 minutes (RV-27); 17,172 CPU-s is over that, so CI needs the eight cores of this machine, and ``density_cpu_budget`` stays open: a corner run costs about 1,000 CPU-s and a sample run about 860, against the 720 CPU-s (12 CPU-min) that would let a whole-circuit run fit the two-core condition.
 
 The power-down current at ff_hot is 128.9 nA (power bench, both OTAs extracted), against 200 nA: 117.4 nA from VDD and 11.4 nA from the references. The first circuit drew 148.5 nA. The active power at tt is 48.3 uW, of which the preset replicas of the two OTAs take about 3.6 uW.
 

@@ -130,7 +130,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - RV-12
      - CI took 90 to 115 minutes on eight cores, with 530 accepted and 21 % rejected points a cycle, 82 % of them just after the CLK edges, device evaluation at 85 % of the time, and six whole-circuit cases simulated twice.
      - serious
-     - The density bench runs the model beside the transistors in its nominal runs, so each case is simulated once; the short configurations run side by side before the whole circuit and the tests beside both; OTA1's extraction runs with its parallel fingers merged (485 simulated MOS to 385, about a third less CPU a density run); the mismatch-sample runs co-simulate the sequencer's flip-flops (257 MOS) and run their counted cycles at trtol 50; the model bench runs three decks and five tones at a time. The corner runs keep the sign-off settings, since every looser setting tried in them moved a count or stopped a run (RV-21). The clean-clone CI of d526ab9 took 60 min 49 s, over the 60-minute bar.
+     - The density bench runs the model beside the transistors in its nominal runs, so each case is simulated once; the short configurations run side by side before the whole circuit and the tests beside both; OTA1's extraction runs with its parallel fingers merged (485 simulated MOS to 385, about a third less CPU a density run); the mismatch-sample runs co-simulate the sequencer's flip-flops (257 MOS) and run their counted cycles at trtol 50; the model bench runs three decks and five tones at a time; the corner runs pause after READY and run their counted cycles at trtol 100, adopted on the decisions and the charge (RV-23). The clean-clone CI of 4662316 took 40 min 13 s and 17,172 CPU-s, under the 50-minute bar; a whole-circuit run still costs more than 12 CPU-min, so CI needs eight cores (RV-27).
      - Clean-clone CI time in the README; attempts with their CPU time in the design notes; pending row ``density_cpu_budget`` while it misses
    * - RV-13
      - The circuit faults patch schematics, which a drawn int1 or clock generator would no longer simulate, so they would be reported as not caught.
@@ -175,7 +175,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - RV-21
      - A tolerance accepted on the nominal runs alone would also drive the sample runs unseen.
      - serious
-     - A setting is adopted only when every run that uses it holds against the old settings: all 14 density runs, and power, restart and clkgen where the setting reaches them. The one setting adopted so far, trtol 50 after READY, reaches only the eight co-simulated sample runs, and all eight held against their co-simulated references at trtol 7; in the corner runs trtol 50 (Magic's OTA netlist) and, on the merged one, each of eight looser settings after READY (trtol 12, 20, 30, 50 and 100, reltol 2e-4, and trtol 20 and 50 each with reltol 2e-4) moved at least one count or stopped a run, so the corner runs, power, restart and clkgen keep the sign-off settings.
+     - A setting is adopted only when every run that uses it holds against the same run at the sign-off settings, judged by the rule of RV-23, in all the density runs it reaches, and in power, restart and clkgen where it reaches them. Adopted: trtol 50 after READY in the eight co-simulated sample runs (all eight held, first under the count rule and again under RV-23) and trtol 100 after READY in the six corner runs (all six held; with KLU one of them flipped DOUT inside phi1 and failed). Power, restart and clkgen keep the sign-off settings.
      - Attempt record and the comparison of the density runs in the design notes (Simulation budgets)
    * - RV-22
      - One PD waveform cannot serve the four decks that share the clock.
