@@ -407,11 +407,11 @@ Reference runs at the sign-off settings: the six corner runs of ``signoff sim si
      - 3, 12
      - 645,872
 
-The residue-corrected densities are 0.749933 to 0.749953 at +0.5 FS and 0.250047 to 0.250068 at -0.5 FS, where the counts give 191 or 192 and 63 or 64.
+The residue-corrected densities are 0.749932 to 0.749953 at +0.5 FS and 0.250047 to 0.250068 at -0.5 FS, where the counts give 191 or 192 and 63 or 64.
 
-The first candidate was trtol 100 after the pause at 10 us with KLU for the whole run (``.option klu``), six decks rendered with the density bench's own functions from the reference runs' headers and cells, run beside them: 885 to 979 CPU-s and 356,272 to 390,640 iterations each. Five of the six held the rule. At tt +0.5 FS DOUT fell just after CLK rose at 364.28 us, inside phi1, where decision 181's one should have held until the next decision; the second integrator then took a zero's DAC charge and lay 126 mV from the reference at decision 182 with every DOUT bit still equal, and decision 183 differed where the reference lay 50 mV from the threshold. In every reference run DOUT holds within 8 mV through each phi1, and in the other eleven candidate runs of this attempt too, so the flip is the solver's. The run's ones count (192) and its residue-corrected count (within 0.0004) held: the old count rule would have passed it. KLU is not adopted. The density bench now prints ``dout_changes_in_phi1``, the changes of DOUT while CLK is high in the counted cycles, and the own row ``dout_held_in_phi1`` holds it at zero in every corner run, since DOUT changes only after CLK falls (the port table).
+The first candidate was trtol 100 after the pause at 10 us with KLU for the whole run (``.option klu``), six decks rendered with the density bench's own functions from the reference runs' headers and cells, run beside them: 885 to 979 CPU-s and 356,272 to 390,640 iterations each. Five of the six held the rule. At tt +0.5 FS DOUT fell just after CLK rose at 364.28 us, inside phi1, where decision 181's one should have held until the next decision; the second integrator then took a zero's DAC charge and lay 126 mV from the reference at decision 182 with every DOUT bit still equal, and decision 183 differed where the reference lay 50 mV from the threshold. In all six reference runs DOUT stays within 8 mV of its level through every phi1 of the counted cycles, and in the other five runs of this attempt within 6 mV, so the flip is the solver's. The run's ones count (192) and its residue-corrected count (within 0.0004) held: the old count rule would have passed it. KLU is not adopted. The density bench now prints ``dout_changes_in_phi1``, the changes of DOUT while CLK is high in the counted cycles, and the own row ``dout_held_in_phi1`` holds it at zero in every corner run, since DOUT changes only after CLK falls (the port table).
 
-The second candidate was trtol 100 after the pause with Sparse, the one that the review's comparison runs favoured (RV-30): the tt runs through the density bench itself (``signoff sim signoff/reslume.toml density --corner tt --samples 4`` of the working tree, 14 to 22 runs on the eight cores), the ss_cold and ff_hot runs rendered from the reference runs' headers and cells, six side by side. All six held, with no stop and no DOUT change inside phi1:
+The second candidate was trtol 100 after the pause with Sparse, the one that the review's comparison runs favoured (RV-30): the tt runs through the density bench itself (``signoff sim signoff/reslume.toml density --corner tt --samples 4`` from the working tree while 4ad7b34 was written, beside other runs on the eight cores: the decks of 4ad7b34, with ``dout_changes_in_phi1`` read afterwards from their tables), the ss_cold and ff_hot runs rendered from the reference runs' headers and cells, six side by side. All six held, with no stop and no DOUT change inside phi1:
 
 .. list-table::
    :header-rows: 1
@@ -452,7 +452,7 @@ The second candidate was trtol 100 after the pause with Sparse, the one that the
      - 0.06; 3.19, 5.15
      - -0.0004; 0 ns; 0.69 mV
 
-Each first differing decision also lies within the second integrator's measured peak difference before it, the stricter reading of RV-30. The ones counts moved at tt -0.5 FS (63 to 64), ss_cold +0.5 FS (191 to 192) and ff_hot -0.5 FS (63 to 64), each from a near-tie, while the residue-corrected counts held within 0.0006. The iterations fell by 40 to 45 % against the references. This is adopted: the corner runs pause at 10 us, 1.2 us after READY, and run their 256 counted cycles at trtol 100 and reltol 1e-4 (commit 4ad7b34); the bench fails a run whose READY comes after the pause.
+Each first differing decision also lies within the second integrator's measured peak difference before it, the stricter reading of RV-30. The ones counts moved at tt -0.5 FS (63 to 64), ss_cold +0.5 FS (191 to 192) and ff_hot -0.5 FS (63 to 64), each from a near-tie, while the residue-corrected counts held within 0.0006. The iterations fell by 39 to 45 % against the references. This is adopted: the corner runs pause at 10 us, 1.2 us after READY, and run their 256 counted cycles at trtol 100 and reltol 1e-4 (commit 4ad7b34); the bench fails a run whose READY comes after the pause.
 
 The eight mismatch-sample runs keep trtol 50 after the pause, adopted under the count rule (tenth attempt), and were judged again by the new rule: the bench's own sample runs of that ``signoff sim`` run (co-simulated flip-flops, 257 simulated MOS, trtol 50 after 10 us) against references rendered from their headers and the bench's co-simulated cells at trtol 7 throughout (the bench's rerun deck), 14 to 16 runs on the eight cores. All eight held, with no stop:
 
