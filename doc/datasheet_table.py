@@ -30,6 +30,8 @@ COSIMULATED = {"density": "in the sample runs the sequencer's flip-flops co-simu
 # rows of the modulator's DC transfer, at +0.5 and -0.5 FS, over the corners and over the samples
 TRANSFER_ROWS = ("residue_error", "residue_error_mismatch")
 FULL_SCALE_V = 0.5
+
+
 class TableError(Exception):
     pass
 
@@ -129,8 +131,6 @@ def simulated(bench, cells, library):
                      + (" as schematics" if len(schematics) > 1 else " as its schematic"))
     parts += [f"{short(block)} as synthesised kit cells" for block in blocks
               if block not in drawn and "netlist" in cells.get(block, {})]
-    if name in COSIMULATED:
-        parts.append(COSIMULATED[name])
     return "transistors: " + "; ".join(parts)
 
 
@@ -202,12 +202,10 @@ def source(row, simulations):
     bench = row["figure"].split(".")[0]
     if bench not in simulations:
         raise TableError(f"{row['name']}: bench {bench} is not in the configuration")
-    text = simulations[bench]
-    cosimulated = COSIMULATED.get(bench)
-    if cosimulated and not row.get("samples"):
-        # a row without samples reads the corner runs only
-        text = text.replace(f"; {cosimulated}", "")
-    return text
+    # a row with samples reads the sample runs, which may simulate more than the corner runs
+    if row.get("samples") and bench in COSIMULATED:
+        return f"{simulations[bench]}; {COSIMULATED[bench]}"
+    return simulations[bench]
 
 
 def cells(rows, corners, values, simulations):

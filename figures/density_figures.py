@@ -35,6 +35,21 @@ def cm_error_in_reset(table, positive, negative, release, period, half):
     return max(abs(common_mode(table, positive, negative, end) - OUTPUT_CM) for end in ends)
 
 
+def ready_after_release(table, half):
+    """READY's first rise after PD falls."""
+    release = first_crossing(table["time"], table["v(pd)"], half, rising=False, what="PD")
+    return first_crossing(table["time"], table["v(ready)"], half, rising=True, start=release, what="READY")
+
+
+def counted_edges(table, half, ready, cycles):
+    """The CLK rising edges of the counted cycles: DOUT changes after CLK falls, so it is read on the
+    rising edges after READY."""
+    edges = crossings(table["time"], table["v(clk)"], half, rising=True, start=ready)
+    if len(edges) < cycles:
+        raise WaveformError(f"only {len(edges)} CLK rising edges after READY, {cycles} needed")
+    return edges[:cycles]
+
+
 def density_figures(table, vdd, input_fs, cycles=CYCLES):
     time = table["time"]
     half = vdd / 2
@@ -43,11 +58,7 @@ def density_figures(table, vdd, input_fs, cycles=CYCLES):
     sequence = sequence_figures(table, vdd, pd_release)
     ready = sequence["ready"]
 
-    # DOUT changes after CLK falls, so it is read on the rising edges after READY
-    edges = crossings(time, table["v(clk)"], half, rising=True, start=ready)
-    if len(edges) < cycles:
-        raise WaveformError(f"only {len(edges)} CLK rising edges after READY, {cycles} needed")
-    edges = edges[:cycles]
+    edges = counted_edges(table, half, ready, cycles)
     samples = [value_at(time, table["v(dout)"], edge) for edge in edges]
     ones = sum(1 for sample in samples if sample > half)
     undecided = sum(1 for sample in samples if 0.2 * vdd < sample < 0.8 * vdd)
@@ -109,11 +120,8 @@ def decision_table(table, vdd, cycles=CYCLES):
     """
     time = table["time"]
     half = vdd / 2
-    ready = first_crossing(time, table["v(ready)"], half, rising=True, what="READY")
-    edges = crossings(time, table["v(clk)"], half, rising=True, start=ready)
-    if len(edges) < cycles:
-        raise WaveformError(f"only {len(edges)} CLK rising edges after READY, {cycles} needed")
-    edges = edges[:cycles]
+    ready = ready_after_release(table, half)
+    edges = counted_edges(table, half, ready, cycles)
     falls = crossings(time, table["v(clk)"], half, rising=False, start=ready - 2 * (edges[1] - edges[0]))
     rows = {name: [] for name in DECISION_COLUMNS}
     for index, edge in enumerate(edges):
