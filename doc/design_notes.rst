@@ -770,3 +770,10 @@ Stretch SNDR
 
 Agreement bench read its table without its columns
    The first agreement runs at tt finished their transistor run and then failed in the script, which still called the table reader without the column names it takes since the last change to the waveform reader (now ``figures/waveforms.py``). The bench now passes the density bench's columns, and ``tests/test_density_bench.py`` (the agreement bench is now part of the density bench) runs the script's steps on a synthetic finished run, on failed ones and on the ideal model at both inputs.
+
+The datasheet table first showed the residue-corrected rows, which have both a
+lower and an upper bound, by their largest figure, as for a row with a maximum
+alone: at tt it showed +4.645e-05 where -4.647e-05 lay as near its bound. A
+row with two bounds now shows the figure with the least margin to either
+(``doc/datasheet_table.py``, tested in both orders), and the tables of the
+4662316 run were generated again with it.
