@@ -511,7 +511,9 @@ Whether a run stops depends on the netlist as well as the setting: trtol 50 afte
 
 The clean-clone ``.ci/run`` of commit 4662316 (empty HOME, eight cores), the first with the adopted setting in the corner runs, ended in SIGNOFF PASS for both configurations after 40 min 13 s (``signoff/ota1.toml`` 18 s, ``signoff/reslume.toml`` 39 min 45 s: its rows 2,250 s, its four faults 134 s), with the tests passing beside them, and used 17,172 CPU-s in all (user 17,075, system 97; ``.ci/run`` now prints it). Its six corner density runs took the iterations of the trial runs above (356,002 to 390,628) and 992 to 1,094 CPU-s each, and its eight sample runs the iterations of the sample trials (474,129 to 491,788) and 836 to 897 CPU-s; every density run's decision table equals its trial's, so ``figures/compare_density.py`` against the references gives the tables above, and no run was rerun. The clean-clone CI of 0503c71, measured at the review, had taken 59 min 03 s and 26,321 CPU-s. Each corner run simulates 385 MOS and each sample run 257 (``simulated_mos``).
 
-On two cores the whole CI would need under about 13,000 CPU-s to end inside CI's 120 minutes (RV-27); 17,172 CPU-s is over that, so CI needs the eight cores of this machine, and ``density_cpu_budget`` stays open: a corner run costs about 1,000 CPU-s and a sample run about 860, against the 720 CPU-s (12 CPU-min) that would let a whole-circuit run fit the two-core condition.
+The clean-clone ``.ci/run`` of commit 19b06ae, whose one code change lets the decision table find READY and the counted edges through the density figures' own helpers, ended in SIGNOFF PASS for both configurations after 34 min 43 s (``signoff/reslume.toml`` 34 min 18 s: its rows 1,932 s, its four faults 126 s) and 15,074 CPU-s (user 14,987, system 86). Every density run's decision table is byte-identical to that of the 4662316 run, with the same figures; the same work simply ran faster on the machine that day: 878 to 969 CPU-s a corner run and 717 to 769 a sample run.
+
+On two cores the whole CI would need under about 13,000 CPU-s to end inside CI's 120 minutes (RV-27); 15,074 to 17,172 CPU-s is over that, so CI needs the eight cores of this machine, and ``density_cpu_budget`` stays open: a corner run costs 878 to 1,094 CPU-s and a sample run 717 to 897, against the 720 CPU-s (12 CPU-min) that would let a whole-circuit run fit the two-core condition.
 
 The power-down current at ff_hot is 128.9 nA (power bench, both OTAs extracted), against 200 nA: 117.4 nA from VDD and 11.4 nA from the references. The first circuit drew 148.5 nA. The active power at tt is 48.3 uW, of which the preset replicas of the two OTAs take about 3.6 uW.
 

@@ -152,4 +152,4 @@ make layout layout-plot
 
 `.ci/run` builds everything, starts the tests, runs `signoff run` on the short configurations side by side and then on `signoff/reslume.toml` with every core while the tests run beside them, prints the tests' output and fails if they failed, and prints the wall time of each configuration and of the whole run, and the whole run's CPU time (user and system, of every process it waited for).
 
-The last clean-clone run, of commit 4662316 (empty HOME, eight cores), ended in SIGNOFF PASS for both configurations after 40 min 13 s and 17,172 CPU-s, with the tests passing beside them; its six corner density runs took 992 to 1,094 CPU-s each and its eight sample runs 836 to 897 (`doc/design_notes.rst`, Simulation budgets, has the history of the sign-off time). The commits after 4662316 change the docs, the generated tables, `signoff/pending` and the datasheet table's generator with its tests.
+The last clean-clone run, of commit 19b06ae (empty HOME, eight cores, `shared/` copied beside it), ended in SIGNOFF PASS for both configurations after 34 min 43 s and 15,074 CPU-s, with the tests passing beside them; its six corner density runs took 878 to 969 CPU-s each and its eight sample runs 717 to 769, and every density run's decision table equals that of the run of 4662316 (40 min 13 s, 17,172 CPU-s), whose figures the tables above hold (`doc/design_notes.rst`, Simulation budgets, has the history of the sign-off time). The commits after 19b06ae change the docs and `signoff/pending`.
