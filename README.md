@@ -23,7 +23,7 @@ PD  --> sequencer (four kit flip-flops) --> bias enable, CMFB preset, phase run,
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V, one supply for analog and logic |
 | CLK | input | 512 kHz sampling clock, 50 % duty |
-| PD | input | Power-down, high = off, asynchronous to CLK |
+| PD | input | Power-down, high = off, asynchronous to CLK, driven by a logic cell |
 | VINP, VINN | input | Differential input, common mode 0.55 V, full scale +/-0.5 V |
 | VREFP, VREFN | input | DAC references, 0.80 V and 0.30 V |
 | DOUT | output | Bitstream, 1 for a positive input, changes after CLK falls, read on CLK rising |
@@ -33,7 +33,7 @@ The circuits are hand-written SPICE under `circuits/`, one block a file. The seq
 
 ## Power-up
 
-PD must be high while VDD ramps up, as the controller that drives it is in reset then. The kit flip-flops of the sequencer have no power-on state, and a ramp with PD low could leave READY high before the integrators were ever reset. PD resets the four flip-flops of the sequencer and enables the bias as soon as it falls. Until the phases start, the OTA outputs are held on VREFP and VREFN and the CMFB capacitors take their working charge from the running bias. The sequencer clock comes through a latch that releases only while CLK is low, so PD's release never makes a clock edge. The phases start on the second CLK rising edge after the release, the integrators leave reset one period later with the CMFB holding the shorted outputs at 0.55 V, and READY rises one period after that, 7.8 us after PD falls at the slowest phase.
+PD must be high while VDD ramps up, as the controller that drives it is in reset then. The kit flip-flops of the sequencer have no power-on state, and a ramp with PD low could leave READY high before the integrators were ever reset. PD resets the four flip-flops of the sequencer and enables the bias as soon as it falls. The bias start-up is kicked by PD's falling edge, so PD must fall with a logic cell's edge (the benches use 5 ns); a PD that falls much more slowly can leave the bias off while READY still rises. Until the phases start, the OTA outputs are held on VREFP and VREFN and the CMFB capacitors take their working charge from the running bias. The sequencer clock comes through a latch that releases only while CLK is low, so PD's release never makes a clock edge. The phases start on the second CLK rising edge after the release, the integrators leave reset one period later with the CMFB holding the shorted outputs at 0.55 V, and READY rises one period after that, 7.8 us after PD falls at the slowest phase.
 
 ## Results
 
